@@ -1,0 +1,301 @@
+# cedar layout library: the shared geometry every cedar cell is painted from.
+# Coordinates are um from the cell's lower-left corner; Magic works in 0.005 um
+# internal units, so everything is rounded to the manufacturing grid here, once.
+source [file join [file dirname [info script]] .. tech rules.tcl]
+
+namespace eval lay {
+    namespace path ::rules
+    variable cell ""
+    variable width 0
+}
+
+proc lay::iu {x} {
+    set g $::rules::grid
+    set n [expr {round($x / $g)}]
+    if {abs($n * $g - $x) > 1e-6} { error "lay: $x um is off the $g um grid" }
+    return $n
+}
+
+proc lay::setbox {x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} { error "lay: empty box $x1 $y1 $x2 $y2" }
+    magic::box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+}
+
+proc lay::rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    magic::paint $layer
+}
+
+# A new cell of `sites` unithd sites: abutment box, met1 and li1 rails with
+# mcons on the track columns, nwell and pwell, and the power/bulk ports.
+proc lay::frame {name sites} {
+    variable cell $name
+    variable width [expr {$sites * $::rules::site_w}]
+    set w $width
+    set h $::rules::row_h
+    # standard-cell device types (scnfet, scpfethvt, scpfet) are locked by default
+    foreach t {scnfet scpfet scpfethvt} { magic::tech unlock $t }
+    magic::units internal
+    magic::snap internal
+    magic::cellname rename (UNNAMED) $name
+    magic::load $name
+    magic::property FIXED_BBOX "0 0 [iu $w] [iu $h]"
+    magic::property LEFclass CORE
+    magic::property LEFsite unithd
+    magic::property LEFsymmetry "X Y"
+    set r [expr {$::rules::rail_w / 2}]
+    set l [expr {$::rules::lirail_w / 2}]
+    foreach {y net} [list 0 VGND $h VPWR] {
+        rect metal1 0 [expr {$y - $r}] $w [expr {$y + $r}]
+        rect locali 0 [expr {$y - $l}] $w [expr {$y + $l}]
+        for {set x $::rules::trk_x0} {$x < $w} {set x [expr {$x + $::rules::trk_dx}]} {
+            rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
+    }
+    set e $::rules::nwell_ext
+    rect nwell -$e $::rules::nwell_y0 [expr {$w + $e}] [expr {$h + $e}]
+    rect pwell 0 0 $w $::rules::nwell_y0
+    pin VGND metal1 0 [expr {-$r}] $w $r inout ground
+    pin VPWR metal1 0 [expr {$h - $r}] $w [expr {$h + $r}] inout power
+    pin VNB  pwell  0.145 0 0.315 0.085 inout ground
+    pin VPB  nwell  0.145 [expr {$h - 0.085}] 0.315 $h inout power
+}
+
+# A labelled port. Ports are numbered in the order they are made.
+proc lay::pin {name layer x1 y1 x2 y2 dir use} {
+    setbox $x1 $y1 $x2 $y2
+    magic::label $name FreeSans 0.1um 0 0 0 c $layer
+    magic::select clear
+    magic::port make
+    magic::port class $dir
+    magic::port use $use
+    if {$use in {power ground}} { magic::port shape abutment }
+}
+
+# Device type per kind: n = nfet_01v8, p = pfet_01v8_hvt, ps = pfet_01v8.
+proc lay::fettype {kind} {
+    switch -- $kind {
+        n  { return scnfet }
+        p  { return scpfethvt }
+        ps { return scpfet }
+        default { error "lay: unknown device kind '$kind'" }
+    }
+}
+proc lay::difftype {kind} { expr {$kind eq "n" ? "ndiff" : "pdiff"} }
+
+# Vertical extent of a device of width w in its row.
+proc lay::yspan {kind w} {
+    if {$kind eq "n"} { return [list $::rules::yn0 [expr {$::rules::yn0 + $w}]] }
+    return [list [expr {$::rules::yp1 - $w}] $::rules::yp1]
+}
+
+# A gate of length l with its left edge at x: channel plus poly end caps.
+proc lay::gate {kind x w l} {
+    lassign [yspan $kind $w] y1 y2
+    set x2 [expr {$x + $l}]
+    set c $::rules::endcap
+    rect poly $x [expr {$y1 - $c}] $x2 [expr {$y2 + $c}]
+    rect [fettype $kind] $x $y1 $x2 $y2
+    return $x2
+}
+
+# Diffusion from x1 to x2 at width w in the row of `kind`.
+proc lay::diff {kind x1 x2 w} {
+    lassign [yspan $kind $w] y1 y2
+    rect [difftype $kind] $x1 $y1 $x2 $y2
+}
+
+# Source/drain diffusion between gate edges xl and xr, next to gates of widths
+# wl and wr. Where they differ, the wider part stops a field-poly space short
+# of the narrower gate so that neither gate's width changes.
+proc lay::sd {kind xl xr wl wr} {
+    set wmin [expr {min($wl, $wr)}]
+    diff $kind $xl $xr $wmin
+    if {$wl > $wr} { diff $kind $xl [expr {$xr - $::rules::poly_diff}] $wl }
+    if {$wr > $wl} { diff $kind [expr {$xl + $::rules::poly_diff}] $xr $wr }
+}
+
+# A diffusion chain: one island of gates and source/drain nodes in a row.
+# spec is a list of elements, left to right:
+#   {g NAME W L ?XL? ?KIND?}  gate (KIND overrides the row's, e.g. ps); XL pins
+#                             its left edge, which may only be to the right of
+#                             the closest legal place
+#   {c NET ?X? ?ALIGN? ?N?}   contacted node, optionally at centre X, with its
+#                             cuts at the lo or hi end of the diffusion, at most N
+#   {t NET ?X? ?ALIGN? ?N?}   the same, tied to the row's rail
+#   {s}                       series node without contact
+# The island starts (its first contact's diffusion edge) at x0.
+# Returns a dict: gate NAME -> {xl xr w}, contact NET -> x centre (a list if repeated).
+proc lay::chain {kind x0 spec} {
+    if {$kind ni {n p}} { error "lay::chain: row kind is n or p, not '$kind'" }
+    set out [dict create]
+    set c  $::rules::cont
+    set cg $::rules::cont_gate
+    set x  $x0          ;# left end of the free diffusion
+    set prev {}         ;# previous gate {xr w}
+    set pend {}         ;# pending node element
+    foreach el $spec {
+        switch -- [lindex $el 0] {
+            g {
+                lassign $el - name w l xl k
+                if {$k eq ""} { set k $kind }
+                if {$prev eq ""} {
+                    if {[lindex $pend 0] ni {c t}} { error "lay::chain: $name: an island starts with a contact" }
+                    set min [expr {$x + $::rules::end_ext}]
+                } else {
+                    lassign $prev pxr pw
+                    switch -- [lindex $pend 0] {
+                        s { if {$pw != $w} { error "lay::chain: series node beside $name joins widths $pw and $w" }
+                            set min [expr {$pxr + $::rules::gap_ser}] }
+                        c - t { set min [expr {$pxr + ($pw == $w ? $::rules::gap_cont
+                                                   : $::rules::sd_ext + $::rules::poly_diff)}] }
+                        default { error "lay::chain: two gates with no node between, at $name" }
+                    }
+                }
+                if {$xl eq ""} { set xl $min }
+                if {$xl < $min - 1e-6} { error "lay::chain: $name at $xl, closer than $min" }
+                set xr [gate $k $xl $w $l]
+                if {$prev eq ""} {
+                    set cx [nodex $pend [expr {$xl - $cg - $c/2.0}]]
+                    if {$cx < $x + $::rules::cont_enc + $c/2.0 - 1e-6} { error "lay::chain: contact [lindex $pend 1] left of its island" }
+                    diff $k $x $xl $w
+                    node $kind $pend $cx $w
+                    dict lappend out [lindex $pend 1] $cx
+                } else {
+                    lassign $prev pxr pw
+                    sd $k $pxr $xl $pw $w
+                    if {[lindex $pend 0] ne "s"} {
+                        set cx [nodex $pend [snapgrid [expr {($pxr + $xl)/2.0}]]]
+                        if {$cx < $pxr + $cg + $c/2.0 - 1e-6 || $cx > $xl - $cg - $c/2.0 + 1e-6} {
+                            error "lay::chain: contact [lindex $pend 1] at $cx is too close to a gate"
+                        }
+                        node $kind $pend $cx [expr {min($pw, $w)}]
+                        dict lappend out [lindex $pend 1] $cx
+                    }
+                }
+                dict set out $name [list $xl $xr $w]
+                set prev [list $xr $w]
+                set pend {}
+            }
+            c - t - s { set pend $el }
+            default { error "lay::chain: unknown element '$el'" }
+        }
+    }
+    if {[lindex $pend 0] ni {c t}} { error "lay::chain: an island ends with a contact" }
+    lassign $prev pxr pw
+    set cx [nodex $pend [expr {$pxr + $cg + $c/2.0}]]
+    if {$cx < $pxr + $cg + $c/2.0 - 1e-6} { error "lay::chain: contact [lindex $pend 1] too close to a gate" }
+    set xe [expr {$cx + $c/2.0 + $::rules::cont_enc}]
+    diff $kind $pxr $xe $pw
+    node $kind $pend $cx $pw
+    dict lappend out [lindex $pend 1] $cx
+    return $out
+}
+proc lay::snapgrid {x} { expr {round($x / $::rules::grid) * $::rules::grid} }
+proc lay::nodex {el auto} {
+    set x [lindex $el 2]
+    expr {$x eq "" || $x eq "-" ? $auto : $x}
+}
+proc lay::node {kind el x w} {
+    lassign $el type net - align maxn
+    if {$align eq ""} { set align mid }
+    if {$type eq "t"} { tie $kind $x $w $align $maxn } else { dcon $kind $x $w 0 $align $maxn }
+}
+
+# A column of diffusion contacts centred at x over a device of width w, with
+# its li1 strip. Returns the strip's {y1 y2}.
+proc lay::dcon {kind x w {tied 0} {align mid} {maxn {}}} {
+    lassign [yspan $kind $w] y1 y2
+    if {!$tied} {
+        # the li strip ends li_enc1 past the contacts and must clear the li rail
+        set clear [expr {$::rules::lirail_w/2 + $::rules::li_sp + $::rules::li_enc1}]
+        if {$kind eq "n"} { set y1 [expr {max($y1, $clear - $::rules::cont_enc1)}] } \
+        else { set y2 [expr {min($y2, $::rules::row_h - $clear + $::rules::cont_enc1)}] }
+        set w [expr {$y2 - $y1}]
+    }
+    set c $::rules::cont
+    set e $::rules::cont_enc1
+    set pitch [expr {$c + $::rules::cont_sp}]
+    set span [expr {$w - 2*$e}]
+    set n [expr {int(($span + $::rules::cont_sp + 1e-6) / $pitch)}]
+    if {$n < 1} { error "lay: device width $w too small for a contact" }
+    if {$maxn ne "" && $n > $maxn} { set n $maxn }
+    set used [expr {$n*$c + ($n-1)*$::rules::cont_sp}]
+    switch -- $align {
+        lo  { set yc [expr {$y1 + $e}] }
+        hi  { set yc [expr {$y2 - $e - $used}] }
+        mid { set yc [expr {$y1 + $e + ($span - $used)/2.0}] }
+        default { error "lay::dcon: align is lo, hi or mid, not '$align'" }
+    }
+    set yc [expr {round($yc / $::rules::grid) * $::rules::grid}]
+    set ct [expr {$kind eq "n" ? "ndc" : "pdc"}]
+    set x1 [expr {$x - $c/2.0}]
+    set x2 [expr {$x + $c/2.0}]
+    for {set i 0} {$i < $n} {incr i} {
+        set ya [expr {$yc + $i*$pitch}]
+        rect $ct $x1 $ya $x2 [expr {$ya + $c}]
+    }
+    set ly1 [expr {$yc - $::rules::li_enc1}]
+    set ly2 [expr {$yc + $used + $::rules::li_enc1}]
+    rect locali $x1 $ly1 $x2 $ly2
+    return [list $ly1 $ly2]
+}
+
+# A diffusion contact column tied to its row's rail (VGND for n, VPWR for p).
+proc lay::tie {kind x w {align mid} {maxn {}}} {
+    lassign [dcon $kind $x $w 1 $align $maxn] y1 y2
+    set x1 [expr {$x - 0.085}]
+    set x2 [expr {$x + 0.085}]
+    if {$kind eq "n"} { rect locali $x1 0 $x2 $y2 } else { rect locali $x1 $y1 $x2 $::rules::row_h }
+}
+
+# Poly contact centred at (x, y); `dir` h or v is the axis of the 0.08 poly
+# and li overhang. The poly pad is left for the caller to join to a gate.
+proc lay::pcon {x y {dir v}} {
+    set h [expr {$::rules::cont / 2.0}]
+    if {$dir eq "v"} {
+        set ex $::rules::pc_enc;  set ey $::rules::pc_enc1
+        set lx 0;                 set ly $::rules::li_enc1
+    } else {
+        set ex $::rules::pc_enc1; set ey $::rules::pc_enc
+        set lx $::rules::li_enc1; set ly 0
+    }
+    rect poly [expr {$x-$h-$ex}] [expr {$y-$h-$ey}] [expr {$x+$h+$ex}] [expr {$y+$h+$ey}]
+    rect locali [expr {$x-$h-$lx}] [expr {$y-$h-$ly}] [expr {$x+$h+$lx}] [expr {$y+$h+$ly}]
+    rect pc [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+
+# li1 to met1 contact centred at (x, y) with its met1 pad; `dir` as in pcon.
+proc lay::mcon {x y {dir v}} {
+    set h [expr {$::rules::cont / 2.0}]
+    if {$dir eq "v"} { set ex $::rules::m1_enc; set ey $::rules::m1_enc1 } \
+    else             { set ex $::rules::m1_enc1; set ey $::rules::m1_enc }
+    rect metal1 [expr {$x-$h-$ex}] [expr {$y-$h-$ey}] [expr {$x+$h+$ex}] [expr {$y+$h+$ey}]
+    rect locali [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    rect viali [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+
+# Wires: a path of points drawn as rectangles of width w along each leg.
+proc lay::path {layer w args} {
+    set h [expr {$w / 2.0}]
+    foreach {xa ya} [lrange $args 0 end-2] {xb yb} [lrange $args 2 end] {
+        if {$xb eq ""} break
+        set x1 [expr {min($xa,$xb) - $h}]; set x2 [expr {max($xa,$xb) + $h}]
+        set y1 [expr {min($ya,$yb) - $h}]; set y2 [expr {max($ya,$yb) + $h}]
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+proc lay::li {args} { path locali $::rules::li_w {*}$args }
+proc lay::m1 {args} { path metal1 0.14 {*}$args }
+proc lay::poly {args} { path poly $::rules::poly_w {*}$args }
+
+# Write the cell: .mag into dir, GDS beside it.
+proc lay::finish {dir} {
+    variable cell
+    magic::select top cell
+    magic::box values 0 0 [iu $lay::width] [iu $::rules::row_h]
+    set here [pwd]
+    cd $dir
+    magic::save $cell
+    cd $here
+}
