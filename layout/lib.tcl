@@ -43,6 +43,12 @@ proc lay::frame {name sites} {
     magic::property LEFclass CORE
     magic::property LEFsite unithd
     magic::property LEFsymmetry "X Y"
+    variable hints [dict create \
+        NSDM [list 0 {*}$::rules::nsdm_y $w] PSDM [list 0 {*}$::rules::psdm_y $w]]
+    dict for {layer r} $hints {
+        lassign $r x1 y1 y2 x2
+        magic::property MASKHINTS_$layer "0 [iu $y1] [iu $x2] [iu $y2]"
+    }
     set r [expr {$::rules::rail_w / 2}]
     set l [expr {$::rules::lirail_w / 2}]
     foreach {y net} [list 0 VGND $h VPWR] {
@@ -289,6 +295,23 @@ proc lay::li {args} { path locali $::rules::li_w {*}$args }
 proc lay::m1 {args} { path metal1 0.14 {*}$args }
 proc lay::poly {args} { path poly $::rules::poly_w {*}$args }
 
+# Magic 8.3.629 saves a MASKHINTS_ property set by `property` without its
+# value, so a reloaded cell loses its implants: write the values in ourselves,
+# in the file's own units (lambda unless the header says magscale 1 2).
+proc lay::savehints {mag} {
+    variable hints
+    set f [open $mag]; set txt [read $f]; close $f
+    set div [expr {[regexp -line {^magscale 1 2$} $txt] ? 1 : 2}]
+    dict for {layer r} $hints {
+        lassign $r x1 y1 y2 x2
+        set v {}
+        foreach u [list $x1 $y1 $x2 $y2] { lappend v [expr {[iu $u] / $div}] }
+        set n [regsub -line "^string MASKHINTS_$layer.*\$" $txt "string MASKHINTS_$layer [join $v]" txt]
+        if {$n != 1} { error "lay: $mag has no MASKHINTS_$layer line to fill" }
+    }
+    set f [open $mag w]; puts -nonewline $f $txt; close $f
+}
+
 # Write the cell: .mag into dir, GDS beside it.
 proc lay::finish {dir} {
     variable cell
@@ -298,4 +321,5 @@ proc lay::finish {dir} {
     cd $dir
     magic::save $cell
     cd $here
+    savehints [file join $dir $cell.mag]
 }

@@ -18,6 +18,10 @@ namespace eval rules {
     variable yp1       2.485
     variable nwell_y0  1.305   ;# nwell bottom: pdiff - 0.18 [diff/tap.8], ndiff + 0.34 [diff/tap.9]
     variable nwell_ext 0.19    ;# nwell beyond the cell edge, as hd cells draw it
+    # implants span the cell's width, as hd cells draw them, so that they merge
+    # with a neighbour's at the shared edge [nsdm.1/.2, psdm.1/.2]
+    variable nsdm_y    {-0.19 1.015}
+    variable psdm_y    {1.355 2.91}
 
     variable diff_w    0.15    ;# [diff/tap.1]
     variable diff_sp   0.27    ;# [diff/tap.3]
