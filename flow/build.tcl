@@ -8,6 +8,11 @@ if {![file exists $src]} { puts stderr "build: no drawing $src for cell '$cell'"
 source $src
 file mkdir $outdir
 if {[catch {draw::$cell} err]} { puts stderr "build: $cell: $err\n$::errorInfo"; exit 1 }
+# a planted fault for the damage suite, never in a library build
+if {[info exists env(CEDAR_DAMAGE)]} {
+    source $root/tests/cases/damage.tcl
+    if {[catch {damage::$env(CEDAR_DAMAGE) $cell} err]} { puts stderr "build: $cell: $err"; exit 1 }
+}
 lay::finish $outdir
 magic::gds write [file join $outdir $cell.gds]
 puts "build: wrote $outdir/$cell.mag and .gds"

@@ -19,7 +19,7 @@ switch -- $mode {
         extract do local
         extract all
         ext2spice lvs
-        ext2spice -o ../$cell.lvs.spice $cell
+        ext2spice -o ../$cell.lvs.spice.new $cell
     }
     pex {
         extract do local
@@ -32,9 +32,21 @@ switch -- $mode {
         ext2spice lvs
         ext2spice cthresh 0
         ext2spice extresist on
-        ext2spice -o ../$cell.pex.spice $cell
+        ext2spice -o ../$cell.pex.spice.new $cell
     }
     default { puts stderr "extract: CEDAR_MODE is lvs or pex, not '$mode'"; exit 2 }
 }
-puts "extract: wrote $out/$cell.$mode.spice"
+# replace the netlist only when it changed, so that the long benches that
+# read it are not re-run for a layout rebuilt to the same shapes
+cd ..
+set new $cell.$mode.spice.new
+set old $cell.$mode.spice
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+if {[file exists $old] && [slurp $old] eq [slurp $new]} {
+    file delete $new
+    puts "extract: $out/$old unchanged"
+} else {
+    file rename -force $new $old
+    puts "extract: wrote $out/$old"
+}
 quit -noprompt

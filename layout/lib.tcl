@@ -78,6 +78,13 @@ proc lay::pin {name layer x1 y1 x2 y2 dir use} {
     if {$use in {power ground}} { magic::port shape abutment }
 }
 
+# A label naming an internal net (not a port), so netlists and waveforms say
+# what a node is.
+proc lay::name {net layer x y} {
+    magic::box values [iu $x] [iu $y] [iu $x] [iu $y]
+    magic::label $net FreeSans 0.1um 0 0 0 c $layer
+}
+
 # Device type per kind: n = nfet_01v8, p = pfet_01v8_hvt, ps = pfet_01v8.
 proc lay::fettype {kind} {
     switch -- $kind {

@@ -18,7 +18,10 @@
 *   Its rails are PB and P rather than VPWR and VGND: between pulses P=0 and PB=VDD,
 *   so the keeper is static, and during the pulse it cannot fight the write. With
 *   VPWR/VGND rails a static keeper needs L > 2 um to lose to the hvt pull-up stack
-*   at sf/ff, which costs more area than the whole latch.
+*   at sf/ff, which costs more area than the whole latch. FP is 0.5 wide, not the
+*   minimum 0.42: the ss model of pfet_01v8_hvt at W=0.42 is broken between L=0.4
+*   and 0.6 (off current 0.1-10 uA, on current above that of L=0.15, or no valid
+*   bin); at W=0.5 L=0.5 its on and off currents order sanely across corners.
 .SUBCKT cedar_pdff_1 CLK D VGND VNB VPB VPWR Q
 * pulse generator
 XP1  Z   CLK  VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
@@ -36,7 +39,7 @@ XTP2 X   PB   t1   VPB sky130_fd_pr__pfet_01v8_hvt W=0.54 L=0.15
 XTP1 t1  D    VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.54 L=0.15
 XTN2 X   P    t2   VNB sky130_fd_pr__nfet_01v8     W=0.42 L=0.15
 XTN1 t2  D    VGND VNB sky130_fd_pr__nfet_01v8     W=0.42 L=0.15
-XFP  X   Q    PB   VPB sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5
+XFP  X   Q    PB   VPB sky130_fd_pr__pfet_01v8_hvt W=0.5  L=0.5
 XFN  X   Q    P    VNB sky130_fd_pr__nfet_01v8     W=0.42 L=0.5
 XOP  Q   X    VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0  L=0.15
 XON  Q   X    VGND VNB sky130_fd_pr__nfet_01v8     W=0.65 L=0.15

@@ -27,7 +27,7 @@ proc draw::cedar_pdff_1 {} {
         {g ON 0.65 0.15 7.075} {c Q {} lo}
     }
     lay::chain p 4.66 {
-        {c PB} {g FP 0.42 0.5 4.92} {c X 5.555}
+        {c PB} {g FP 0.5 0.5 4.92} {c X 5.555}
         {g TP2 0.54 0.15 5.9} {s} {g TP1 0.54 0.15 6.595} {t VPWR}
         {g OP 1.0 0.15 7.075} {c Q}
     }
@@ -37,7 +37,7 @@ proc draw::cedar_pdff_1 {} {
         2.955 3.105 0.875 2.065
         3.375 3.525 0.875 2.065
         3.85  4.0   0.875 1.645
-        4.92  5.42  0.655 2.065
+        4.92  5.42  0.655 1.985
         6.595 6.745 0.655 1.945
         7.075 7.225 0.885 1.485
     } { lay::rect poly $x1 $yn $x2 $yp }
@@ -113,6 +113,13 @@ proc draw::cedar_pdff_1 {} {
     # D: pin in the channel over TP1/TN1's gate
     lay::pcon 6.58 1.22
     lay::rect locali 6.585 1.105 6.755 1.615
+
+    # ---------------- internal net names
+    lay::name W  locali 0.26 1.0
+    lay::name Z  locali 2.3 1.0
+    lay::name PB metal1 2.82 1.5
+    lay::name P  locali 4.27 1.0
+    lay::name X  locali 5.555 1.5
 
     # ---------------- pins
     lay::pin CLK locali 0.595 1.785 0.775 2.295 input signal

@@ -1,0 +1,133 @@
+# cedar: every cell, every view. `make` builds the library, `make test` checks it.
+# Outputs go to build/; only small views (LEF, Liberty, Verilog, datasheets) are
+# committed, and `make` regenerates them.
+
+SHELL   := /bin/bash
+CELLS   := $(sort $(notdir $(wildcard cells/cedar_*)))
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+KIT     := dfxtp_1
+B       := build
+MAGIC   := flow/magic.sh
+JOBS    ?= $(shell nproc)
+export CEDAR_JOBS ?= $(JOBS)
+
+LAYOUT_SRC := layout/lib.tcl tech/rules.tcl flow/build.tcl
+CHAR_SRC   := char/spice.tcl char/flop.tcl char/corners.tcl char/measure.tcl cells/library.tcl
+
+.PHONY: all layout drc lvs pex sim measure views damage test clean check-env
+.DELETE_ON_ERROR:
+
+# `make drc CELL=cedar_pdff_1` works on one cell
+ifdef CELL
+  ifeq ($(wildcard cells/$(CELL)/$(CELL).cdl),)
+    $(error no cell '$(CELL)': cells are $(CELLS))
+  endif
+  CELLS := $(CELL)
+endif
+SIM_CORNERS := tt_025C_1v80 ss_100C_1v60
+
+all: views
+
+views: $(foreach c,$(CELLS),cells/$(c)/$(c).md cells/$(c)/$(c).v)
+
+check-env:
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: point it at the directory holding sky130A" >&2; exit 2; }
+	@test -d "$$PDK_ROOT/sky130A" || { echo "no sky130A under PDK_ROOT=$$PDK_ROOT" >&2; exit 2; }
+
+# ---- per-cell rules
+define CELL_RULES
+$(B)/$(1)/$(1).gds: cells/$(1)/$(1).tcl $(LAYOUT_SRC) | check-env
+	@mkdir -p $(B)/$(1)
+	CEDAR_CELL=$(1) CEDAR_OUT=$(B)/$(1) $(MAGIC) flow/build.tcl > $(B)/$(1)/build.log 2>&1 || { tail -5 $(B)/$(1)/build.log; exit 1; }
+	@grep -q "^build: wrote" $(B)/$(1)/build.log || { grep -A5 "^build:" $(B)/$(1)/build.log; rm -f $$@; exit 1; }
+
+$(B)/$(1)/drc.rpt: $(B)/$(1)/$(1).gds flow/arrays.tcl
+	CEDAR_CELL=$(1) CEDAR_OUT=$(B)/$(1) $(MAGIC) flow/arrays.tcl > $(B)/$(1)/arrays.log 2>&1
+	grep -A200 "^drc:" $(B)/$(1)/arrays.log | grep -v "Copying\|Generating\|DRC style" > $$@
+
+$(B)/$(1)/klayout.rpt: $(B)/$(1)/drc.rpt flow/klayout_drc.tcl
+	{ tclsh flow/klayout_drc.tcl $(B)/$(1)/$(1)_taps.gds $(1)_taps $(B)/$(1)/taps.lyrdb; \
+	  tclsh flow/klayout_drc.tcl $(B)/$(1)/$(1)_array.gds $(1)_array $(B)/$(1)/array.lyrdb; } > $$@ || true
+
+$(B)/$(1)/$(1).lvs.spice: $(B)/$(1)/$(1).gds flow/extract.tcl
+	CEDAR_CELL=$(1) CEDAR_OUT=$(B)/$(1) CEDAR_MODE=lvs $(MAGIC) flow/extract.tcl > $(B)/$(1)/extract_lvs.log 2>&1
+
+$(B)/$(1)/lvs.rpt: $(B)/$(1)/$(1).lvs.spice cells/$(1)/$(1).cdl flow/lvs.tcl
+	tclsh flow/lvs.tcl $$< cells/$(1)/$(1).cdl $(1) $(B)/$(1) > $$@ || true
+
+$(B)/$(1)/$(1).pex.spice: $(B)/$(1)/$(1).gds flow/extract.tcl
+	CEDAR_CELL=$(1) CEDAR_OUT=$(B)/$(1) CEDAR_MODE=pex $(MAGIC) flow/extract.tcl > $(B)/$(1)/extract_pex.log 2>&1
+
+$(B)/$(1)/meas_%.tcl: $(B)/$(1)/$(1).pex.spice $(CHAR_SRC)
+	tclsh char/measure.tcl $(1) $$* $$< $(B)/$(1)/$(1).mag $$@
+
+cells/$(1)/$(1).v: views/verilog.tcl cells/library.tcl
+	tclsh views/verilog.tcl $(1) $$@
+
+$(B)/$(1)/capture_%.rpt: $(B)/$(1)/$(1).pex.spice cells/$(1)/$(1).v char/capture.tcl $(CHAR_SRC)
+	tclsh char/capture.tcl $(1) $$* $$< cells/$(1)/$(1).v 40 1 $$@ || true
+	@test -s $$@
+
+# ---- planted faults on copies (tests/cases), each must be caught
+$(B)/damage/li_spacing/$(1)/$(1).gds: cells/$(1)/$(1).tcl tests/cases/damage.tcl $(LAYOUT_SRC) | check-env
+	@mkdir -p $$(@D)
+	CEDAR_CELL=$(1) CEDAR_OUT=$$(@D) CEDAR_DAMAGE=li_spacing $(MAGIC) flow/build.tcl > $$(@D)/build.log 2>&1
+	@grep -q "^build: wrote" $$(@D)/build.log || { tail -5 $$(@D)/build.log; rm -f $$@; exit 1; }
+
+$(B)/damage/li_spacing/$(1)/drc.rpt: $(B)/damage/li_spacing/$(1)/$(1).gds flow/arrays.tcl
+	CEDAR_CELL=$(1) CEDAR_OUT=$$(@D) $(MAGIC) flow/arrays.tcl > $$(@D)/arrays.log 2>&1
+	grep -A200 "^drc:" $$(@D)/arrays.log | grep -v "Copying\|Generating\|DRC style" > $$@
+
+$(B)/damage/li_spacing/$(1)/klayout.rpt: $(B)/damage/li_spacing/$(1)/drc.rpt flow/klayout_drc.tcl
+	tclsh flow/klayout_drc.tcl $$(@D)/$(1)_taps.gds $(1)_taps $$(@D)/taps.lyrdb > $$@ || true
+
+$(B)/damage/swap/$(1)/$(1).cdl: cells/$(1)/$(1).cdl tests/cases/swap.tcl
+	tclsh tests/cases/swap.tcl $$< $$@ $(1) @clock @data body
+
+$(B)/damage/swap/$(1)/lvs.rpt: $(B)/$(1)/$(1).lvs.spice $(B)/damage/swap/$(1)/$(1).cdl flow/lvs.tcl
+	tclsh flow/lvs.tcl $$< $(B)/damage/swap/$(1)/$(1).cdl $(1) $$(@D) > $$@ || true
+
+$(B)/damage/swap/$(1)/$(1).pex.spice: $(B)/$(1)/$(1).pex.spice tests/cases/swap.tcl
+	tclsh tests/cases/swap.tcl $$< $$@ $(1) @clock @data body
+
+$(B)/damage/swap/$(1)/capture.rpt: $(B)/damage/swap/$(1)/$(1).pex.spice cells/$(1)/$(1).v char/capture.tcl
+	tclsh char/capture.tcl $(1) tt_025C_1v80 $$< cells/$(1)/$(1).v 40 1 $$@ || true
+	@test -s $$@
+
+cells/$(1)/$(1).md: $(foreach k,$(CORNERS),$(B)/$(1)/meas_$(k).tcl) \
+		$(foreach k,$(CORNERS),$(B)/kit/$(KIT)/meas_$(k).tcl) char/report.tcl $(B)/$(1)/lvs.rpt $(B)/$(1)/klayout.rpt
+	tclsh char/report.tcl $(1) $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+# ---- the kit's reference cells, read from its GDS and extracted the same way
+define KIT_RULES
+$(B)/kit/$(1)/sky130_fd_sc_hd__$(1).mag: flow/kit.tcl | check-env
+	@mkdir -p $(B)/kit/$(1)
+	CEDAR_KIT_CELLS=$(1) CEDAR_OUT=$(B)/kit/$(1) $(MAGIC) flow/kit.tcl > $(B)/kit/$(1)/kit.log 2>&1
+	@grep -q "^kit: wrote" $(B)/kit/$(1)/kit.log || { cat $(B)/kit/$(1)/kit.log | tail -5; exit 1; }
+
+$(B)/kit/$(1)/sky130_fd_sc_hd__$(1).pex.spice: $(B)/kit/$(1)/sky130_fd_sc_hd__$(1).mag flow/extract.tcl
+	CEDAR_CELL=sky130_fd_sc_hd__$(1) CEDAR_OUT=$(B)/kit/$(1) CEDAR_MODE=pex $(MAGIC) flow/extract.tcl > $(B)/kit/$(1)/extract_pex.log 2>&1
+
+$(B)/kit/$(1)/meas_%.tcl: $(B)/kit/$(1)/sky130_fd_sc_hd__$(1).pex.spice $(CHAR_SRC)
+	tclsh char/measure.tcl sky130_fd_sc_hd__$(1) $$* $$< $(B)/kit/$(1)/sky130_fd_sc_hd__$(1).mag $$@
+endef
+$(foreach k,$(KIT),$(eval $(call KIT_RULES,$(k))))
+
+layout:  $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
+sim:     $(foreach c,$(CELLS),$(foreach k,$(SIM_CORNERS),$(B)/$(c)/capture_$(k).rpt))
+damage:  $(foreach c,$(CELLS),$(B)/damage/li_spacing/$(c)/klayout.rpt $(B)/damage/swap/$(c)/lvs.rpt $(B)/damage/swap/$(c)/capture.rpt)
+drc:     $(foreach c,$(CELLS),$(B)/$(c)/drc.rpt $(B)/$(c)/klayout.rpt)
+lvs:     $(foreach c,$(CELLS),$(B)/$(c)/lvs.rpt)
+pex:     $(foreach c,$(CELLS),$(B)/$(c)/$(c).pex.spice)
+measure: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/meas_$(k).tcl))
+
+# every check reports even when a build step fails: the sub-make keeps going
+# and the checks name what is missing
+test:
+	-$(MAKE) -k all drc lvs sim damage
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf $(B)
