@@ -26,9 +26,15 @@ ifdef CELL
 endif
 SIM_CORNERS := tt_025C_1v80 ss_100C_1v60
 
+# Fragments in mk/ add views (VIEWS), targets the checks read (TEST_TARGETS)
+# and their own rules.
+VIEWS        := $(foreach c,$(CELLS),cells/$(c)/$(c).md cells/$(c)/$(c).v)
+TEST_TARGETS := all drc lvs sim damage
+include $(sort $(wildcard mk/*.mk))
+
 all: views
 
-views: $(foreach c,$(CELLS),cells/$(c)/$(c).md cells/$(c)/$(c).v)
+views: $(VIEWS)
 
 check-env:
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: point it at the directory holding sky130A" >&2; exit 2; }
@@ -126,7 +132,7 @@ measure: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/meas_$(k).tcl))
 # every check reports even when a build step fails: the sub-make keeps going
 # and the checks name what is missing
 test:
-	-$(MAKE) -k all drc lvs sim damage
+	-$(MAKE) -k $(TEST_TARGETS)
 	tclsh tests/run.tcl
 
 clean:

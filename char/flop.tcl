@@ -12,7 +12,7 @@ namespace eval flop {
     variable period {tt 2.5e-9 ss 3.5e-9 ff 2e-9}
     variable t0 2e-9
     variable pushout 1.10
-    variable trials 8
+    variable trials 4
     variable resolution 2e-12
 }
 
@@ -27,9 +27,9 @@ proc flop::conn {info} {
 
 # Clock PWL: active edges (50% crossings) at t0 + k*P, k = 0..n-1. For a
 # falling-edge flop the waveform is inverted.
-proc flop::clock {info cornername n} {
-    set P [period $cornername]
-    set r [ramp]
+proc flop::clock {info cornername n {r {}} {P {}}} {
+    if {$P eq ""} { set P [period $cornername] }
+    if {$r eq ""} { set r [ramp] }
     set v [dict get [corner $cornername] vdd]
     set lo 0; set hi $v
     if {[dict get $info edge] eq "fall"} { set lo $v; set hi 0 }
@@ -43,9 +43,9 @@ proc flop::clock {info cornername n} {
 }
 
 # Data PWL from a list of {time value} changes (50% crossings), starting at v0.
-proc flop::data {cornername v0 changes} {
+proc flop::data {cornername v0 changes {r {}}} {
     set v [dict get [corner $cornername] vdd]
-    set r [ramp]
+    if {$r eq ""} { set r [ramp] }
     set pts [list 0 [expr {$v0*$v}]]
     set cur $v0
     foreach {t b} $changes {
@@ -66,109 +66,194 @@ proc flop::deck {cell netlist cornername body tstop {tstep 5p}} {
     return $d
 }
 
-# One deck testing several data-edge timings. kind: setup or hold; dedge: rise
-# or fall (the data transition whose timing is swept); deltas: for setup, how
-# long before the active edge the data changes; for hold, how long after.
-proc flop::trialdeck {cell netlist cornername kind dedge deltas} {
+# Setup and hold by search. A trial is two clock cycles: a prep edge captures
+# the opposite of what the test edge should capture, so every trial starts
+# from the same state whatever the trial before it did; then the data makes
+# one transition at the swept time around the test edge.
+#   setup: D takes its new value `delta` before the test edge; the flop must
+#          capture it, with Tcq no more than 10% above the nominal Tcq.
+#   hold:  D leaves the value being captured `delta` after the test edge; the
+#          flop must still capture and keep the old value, Tcq again within 10%.
+# Trials for a rising and a falling data edge share a deck. The first trial of
+# each edge has its data far from the edge and gives the nominal Tcq. A search
+# narrows [lo, hi] K-fold per deck until it is `resolution` wide; the
+# constraint is the hi end, the tightest passing time.
+
+# Period for ramps cr (clock) and dr (data), 0-100% times.
+proc flop::cycle {cornername cr dr} { expr {[period $cornername] + 4*max($cr, $dr)} }
+
+# One deck for `kind`: rising-edge trials rdeltas then falling-edge trials
+# fdeltas. Returns {deck vdd P}; trial k's measurements are tcq$k, back$k, qend$k.
+proc flop::trialdeck {cell netlist cornername kind rdeltas fdeltas cr dr {tstep 5p}} {
     set info [cellinfo $cell]
-    set P [period $cornername]
+    set P [cycle $cornername $cr $dr]
     set v [dict get [corner $cornername] vdd]
-    set new [expr {$dedge eq "rise"}]
+    set ce [expr {[dict get $info edge] eq "rise" ? "RISE" : "FALL"}]
+    set trials {}
+    foreach r $rdeltas { lappend trials rise $r }
+    foreach f $fdeltas { lappend trials fall $f }
     set changes {}
     set meas ""
-    set ce [expr {[dict get $info edge] eq "rise" ? "RISE" : "FALL"}]
-    set i 0
-    foreach delta $deltas {
-        set ep [expr {$flop::t0 + 2*$i*$P}]
+    set k 0
+    set v0 {}
+    foreach {dedge delta} $trials {
+        set ep [expr {$flop::t0 + (2*$k + 1)*$P}]
         set et [expr {$ep + $P}]
         if {$kind eq "setup"} {
-            set vprep [expr {!$new}]; set vtest $new
-            lappend changes [expr {$et - $delta}] $vtest [expr {$et + $P/2}] $vprep
+            set q [expr {$dedge eq "rise"}]
+            set prep [expr {!$q}]
+            lappend changes [expr {$ep - $P/2}] $prep [expr {$et - $delta}] $q
         } else {
-            set vprep $new; set vtest [expr {!$new}]
-            lappend changes [expr {$ep + $P/2}] $vtest [expr {$et + $delta}] $vprep
+            set q [expr {$dedge ne "rise"}]
+            set prep [expr {!$q}]
+            lappend changes [expr {$ep - $P/2}] $prep [expr {$ep + $P/2}] $q [expr {$et + $delta}] $prep
         }
-        set qe [expr {$vtest ? "RISE" : "FALL"}]
-        set qb [expr {$vtest ? "FALL" : "RISE"}]
+        if {$v0 eq ""} { set v0 $prep }
         set td [expr {$et - $P/4}]
         append meas [format "meas tran tcq%d TRIG v(clk) VAL=%g %s=1 TD=%.5e TARG v(q) VAL=%g %s=1 TD=%.5e\n" \
-            $i [expr {$v/2}] $ce $td [expr {$v/2}] $qe $td]
-        append meas [format "meas tran back%d WHEN v(q)=%g %s=1 TD=%.5e\n" $i [expr {$v/2}] $qb [expr {$et}]]
-        append meas [format "meas tran qend%d FIND v(q) AT=%.5e\n" $i [expr {$et + 0.9*$P}]]
-        incr i
+            $k [expr {$v/2}] $ce $td [expr {$v/2}] [expr {$q ? "RISE" : "FALL"}] $td]
+        append meas [format "meas tran back%d WHEN v(q)=%g %s=1 TD=%.5e\n" $k [expr {$v/2}] [expr {$q ? "FALL" : "RISE"}] $et]
+        append meas [format "meas tran qend%d FIND v(q) AT=%.5e\n" $k [expr {$et + 0.9*$P}]]
+        incr k
     }
-    set v0 [expr {$kind eq "setup" ? !$new : $new}]
-    set body "[clock $info $cornername [expr {2*$i + 1}]]\n[data $cornername $v0 $changes]\n"
+    set n [expr {2*$k + 1}]
+    set body "[clock $info $cornername $n $cr $P]\n[data $cornername $v0 $changes $dr]\n"
     append body ".control\nrun\n$meas.endc\n"
-    list [deck $cell $netlist $cornername $body [expr {$flop::t0 + 2*$i*$P}]] $v
+    list [deck $cell $netlist $cornername $body [expr {$flop::t0 + $n*$P}] $tstep] $v $P
 }
 
-# Judge trial i of a result: captured the right value, not pushed out.
-proc flop::trial {res i v kind dedge tnom P} {
-    set vtest [expr {($kind eq "setup") == ($dedge eq "rise")}]
-    if {![dict exists $res tcq$i] || ![dict exists $res qend$i]} { return [list 0 {}] }
-    set t [dict get $res tcq$i]
-    set q [dict get $res qend$i]
-    set ok [expr {$vtest ? $q > 0.9*$v : $q < 0.1*$v}]
-    # a crossing back before the end of the cycle is a glitch
-    if {[dict exists $res back$i] && [dict get $res back$i] < ($flop::t0 + (2*$i+1)*$P + 0.9*$P)} { set ok 0 }
+# Judge trial k: right value captured and kept, no glitch, not pushed out.
+proc flop::trial {res k v q tnom P} {
+    if {![dict exists $res tcq$k] || ![dict exists $res qend$k]} { return [list 0 {}] }
+    set t [dict get $res tcq$k]
+    set end [dict get $res qend$k]
+    set ok [expr {$q ? $end > 0.9*$v : $end < 0.1*$v}]
+    if {[dict exists $res back$k] && [dict get $res back$k] < $flop::t0 + (2*$k + 2.9)*$P} { set ok 0 }
     if {$tnom ne "" && $t > $flop::pushout * $tnom} { set ok 0 }
     list $ok $t
 }
 
-# Searches for every (kind, dedge) at once. Returns a dict with
-# setup_rise, setup_fall, hold_rise, hold_fall (seconds) and tcq_rise, tcq_fall.
-proc flop::constraints {cell netlist cornername} {
-    set P [period $cornername]
-    set lo0 [expr {-0.4*$P}]; set hi0 [expr {0.4*$P}]
-    set searches {}
-    foreach kind {setup hold} {
-        foreach de {rise fall} { dict set searches ${kind}_$de [list lo $lo0 hi $hi0 tnom {}] }
-    }
+# Run searches concurrently. specs: a list of {key kind cr dr ?guess?} where
+# guess, if given, is {rise C fall C halfwidth H}: start from C +- H instead of
+# the whole cycle, widening whenever the boundary turns out to lie outside.
+# Returns a dict key -> {rise C fall C tcq_rise T tcq_fall T}: the constraint
+# for each data edge, and the nominal Tcq of the output edge it causes.
+proc flop::search {cell netlist cornername specs {tstep 25p}} {
     set K $flop::trials
+    set S {}
+    foreach spec $specs {
+        lassign $spec key kind cr dr guess
+        set P [cycle $cornername $cr $dr]
+        set hi0 [expr {0.4*$P - $dr}]
+        foreach de {rise fall} {
+            if {$guess ne ""} {
+                set c [dict get $guess $de]; set h [dict get $guess halfwidth]
+                set lo [expr {max(-$hi0, $c - $h)}]; set hi [expr {min($hi0, $c + $h)}]
+            } else { set lo [expr {-$hi0}]; set hi $hi0 }
+            dict set S $key $de [dict create lo $lo hi $hi tnom {} checklo 1 checkhi [expr {$hi < $hi0}]]
+        }
+        dict set S $key spec $spec
+        dict set S $key hi0 $hi0
+    }
     while 1 {
-        set decks {}; set keys {}; set pts {}
-        dict for {key s} $searches {
-            if {[dict get $s hi] - [dict get $s lo] <= $flop::resolution} continue
-            lassign [split $key _] kind de
-            set lo [dict get $s lo]; set hi [dict get $s hi]
-            set ds [list $hi0]
-            if {[dict get $s tnom] eq ""} { lappend ds $lo }
-            for {set j 1} {$j <= $K} {incr j} { lappend ds [expr {$lo + ($hi-$lo)*$j/($K+1.0)}] }
-            lassign [trialdeck $cell $netlist $cornername $kind $de $ds] deck v
-            lappend decks $deck; lappend keys $key; lappend pts $ds
+        set decks {}; set jobs {}
+        dict for {key st} $S {
+            lassign [dict get $st spec] - kind cr dr
+            set hi0 [dict get $st hi0]
+            set open 0
+            set pts {}
+            foreach de {rise fall} {
+                set s [dict get $st $de]
+                set lo [dict get $s lo]; set hi [dict get $s hi]
+                if {$hi - $lo > $flop::resolution || [dict get $s checklo] || [dict get $s checkhi]} { set open 1 }
+                # trial 0: nominal; then the ends still to be confirmed; then interior points
+                set ds [list $hi0]
+                if {[dict get $s checklo]} { lappend ds $lo }
+                if {[dict get $s checkhi]} { lappend ds $hi }
+                for {set j 1} {$j <= $K} {incr j} { lappend ds [expr {$lo + ($hi-$lo)*$j/($K+1.0)}] }
+                dict set pts $de $ds
+            }
+            if {!$open} continue
+            set rd [dict get $pts rise]; set fd [dict get $pts fall]
+            lassign [trialdeck $cell $netlist $cornername $kind $rd $fd $cr $dr $tstep] deck v P
+            lappend decks $deck
+            lappend jobs [list $key $kind $rd $fd $v $P]
         }
         if {![llength $decks]} break
-        foreach res [spice::runall $decks] key $keys ds $pts {
-            lassign [split $key _] kind de
-            set s [dict get $searches $key]
-            lassign [trial $res 0 $v $kind $de {} $P] ok tnom
-            if {!$ok} { error "$cell $cornername: $kind $de fails even with data [expr {$hi0*1e12}] ps from the edge" }
-            if {[dict get $s tnom] eq ""} { dict set s tnom $tnom }
-            set tnom [dict get $s tnom]
-            set first 1
-            if {[llength $ds] == $K + 2} {
-                lassign [trial $res 1 $v $kind $de $tnom $P] ok
-                if {$ok} { error "$cell $cornername: $kind $de passes even at [expr {$lo0*1e12}] ps; widen the search" }
-                set first 2
+        foreach res [spice::runall $decks] job $jobs {
+            lassign $job key kind rd fd v P
+            set hi0 [dict get $S $key hi0]
+            foreach de {rise fall} ds [list $rd $fd] off [list 0 [llength $rd]] {
+                set s [dict get $S $key $de]
+                set q [expr {($kind eq "setup") == ($de eq "rise")}]
+                lassign [trial $res $off $v $q {} $P] ok tnom
+                if {!$ok} { error "$cell $cornername: $kind $de fails even with the data [format %.0f [expr {$hi0*1e12}]] ps from the edge" }
+                if {[dict get $s tnom] eq ""} { dict set s tnom $tnom }
+                set tnom [dict get $s tnom]
+                set lo [dict get $s lo]; set hi [dict get $s hi]
+                set i 1
+                set widened 0
+                if {[dict get $s checklo]} {
+                    lassign [trial $res [expr {$off + $i}] $v $q $tnom $P] ok
+                    if {$ok} {
+                        if {$lo <= -$hi0 + 1e-15} { error "$cell $cornername: $kind $de passes even at [format %.0f [expr {$lo*1e12}]] ps" }
+                        # the boundary is below the window: widen downwards
+                        dict set s hi $lo
+                        dict set s lo [expr {max(-$hi0, $lo - 2*($hi - $lo))}]
+                        set widened 1
+                    } else { dict set s checklo 0 }
+                    incr i
+                }
+                if {[dict get $s checkhi]} {
+                    lassign [trial $res [expr {$off + $i}] $v $q $tnom $P] ok
+                    if {!$ok && !$widened} {
+                        # the boundary is above the window: widen upwards
+                        dict set s lo $hi
+                        dict set s hi [expr {min($hi0, $hi + 2*($hi - $lo))}]
+                        dict set s checkhi [expr {[dict get $s hi] < $hi0}]
+                        dict set s checklo 0
+                        set widened 1
+                    } elseif {$ok} { dict set s checkhi 0 }
+                    incr i
+                }
+                if {!$widened && !([dict get $s checklo] || [dict get $s checkhi]) && $hi - $lo > $flop::resolution} {
+                    set newlo $lo; set newhi $hi
+                    for {} {$i < [llength $ds]} {incr i} {
+                        set x [lindex $ds $i]
+                        if {$x <= $lo || $x >= $hi} continue
+                        lassign [trial $res [expr {$off + $i}] $v $q $tnom $P] ok
+                        if {$ok} { set newhi [expr {min($newhi, $x)}]; break } else { set newlo $x }
+                    }
+                    dict set s lo $newlo
+                    dict set s hi $newhi
+                }
+                dict set S $key $de $s
             }
-            set newlo [dict get $s lo]; set newhi [dict get $s hi]
-            for {set i $first} {$i < [llength $ds]} {incr i} {
-                lassign [trial $res $i $v $kind $de $tnom $P] ok
-                set x [lindex $ds $i]
-                if {$ok} { set newhi [expr {min($newhi, $x)}]; break } else { set newlo $x }
-            }
-            dict set s lo $newlo
-            dict set s hi $newhi
-            dict set searches $key $s
         }
     }
     set out {}
-    dict for {key s} $searches { dict set out $key [dict get $s hi] }
-    # Tcq of the output rising and falling, with data long settled
-    dict set out tcq_rise [dict get $searches setup_rise tnom]
-    dict set out tcq_fall [dict get $searches setup_fall tnom]
+    dict for {key st} $S {
+        set k [dict get $st spec]
+        set kind [lindex $k 1]
+        set r [dict create rise [dict get $st rise hi] fall [dict get $st fall hi]]
+        # setup trials: a rising D gives a rising Q; hold trials: the opposite
+        if {$kind eq "setup"} {
+            dict set r tcq_rise [dict get $st rise tnom]; dict set r tcq_fall [dict get $st fall tnom]
+        } else {
+            dict set r tcq_rise [dict get $st fall tnom]; dict set r tcq_fall [dict get $st rise tnom]
+        }
+        dict set out $key $r
+    }
     return $out
+}
+
+# Setup, hold and Tcq with the comparison bench's transitions.
+proc flop::constraints {cell netlist cornername} {
+    set r [ramp]
+    set res [search $cell $netlist $cornername [list [list setup setup $r $r] [list hold hold $r $r]] 5p]
+    dict create setup_rise [dict get $res setup rise] setup_fall [dict get $res setup fall] \
+        hold_rise [dict get $res hold rise] hold_fall [dict get $res hold fall] \
+        tcq_rise [dict get $res setup tcq_rise] tcq_fall [dict get $res setup tcq_fall]
 }
 
 # Energy per cycle over n cycles: data toggling every cycle, and idle at 0 and at 1.

@@ -81,5 +81,7 @@ foreach cell [dict keys $::library] {
     check "$cell verilog compiles" 1 compiles cells/$cell/$cell.v
     foreach v [list cells/$cell/$cell.v cells/$cell/$cell.md] { check "$v up to date" 1 current $v }
 }
+# further checks, one file each, using the same `check` and predicates
+foreach f [lsort [glob -nocomplain tests/checks/*.tcl]] { source $f }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,43 @@
+#!/usr/bin/env tclsh
+# A damaged copy of a cell LEF.
+#   shrink <pin>: every li1 RECT of the pin shrinks by 0.05 um on each side (a
+#                 RECT that vanishes is dropped), too narrow for any 0.17 um mcon,
+#                 so the pin has fewer than two access points (flow/pinaccess.tcl)
+#   site:         the SITE statement names a site no technology LEF defines, so
+#                 OpenROAD warns when it reads the LEF (flow/openroad_read.tcl)
+# A pin given as @clock or @data is the cell's clock or data pin from the library table.
+# usage: tclsh tests/cases/lef_damage.tcl <in> <out> <cell> shrink <pin> | site
+source [file join [file dirname [info script]] .. .. cells library.tcl]
+lassign $argv in out cell mode pin
+if {[llength $argv] < 4 || $mode ni {shrink site}} {
+    puts stderr "usage: lef_damage.tcl in out cell shrink PIN | site"; exit 2
+}
+set f [open $in]; set lines [split [read $f] \n]; close $f
+set out_lines {}; set changed 0
+if {$mode eq "site"} {
+    foreach l $lines {
+        if {[regsub {^(\s*SITE\s+)unithd(\s*;)} $l {\1cedar_no_such_site\2} l]} { incr changed }
+        lappend out_lines $l
+    }
+} else {
+    if {[string match @* $pin]} { set pin [dict get [cellinfo $cell] [string range $pin 1 end]] }
+    set inpin 0; set layer ""; set d 0.05
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        if {[lindex $w 0] eq "PIN" && [lindex $w 1] eq $pin} { set inpin 1 }
+        if {$inpin && [lindex $w 0] eq "END" && [lindex $w 1] eq $pin} { set inpin 0 }
+        if {$inpin && [lindex $w 0] eq "LAYER"} { set layer [lindex $w 1] }
+        if {$inpin && $layer eq "li1" && [lindex $w 0] eq "RECT"} {
+            lassign [lrange $w 1 4] x0 y0 x1 y1
+            set x0 [expr {$x0 + $d}]; set y0 [expr {$y0 + $d}]
+            set x1 [expr {$x1 - $d}]; set y1 [expr {$y1 - $d}]
+            incr changed
+            if {$x1 - $x0 < 0.005 || $y1 - $y0 < 0.005} continue
+            set l [format "        RECT %.3f %.3f %.3f %.3f ;" $x0 $y0 $x1 $y1]
+        }
+        lappend out_lines $l
+    }
+}
+if {!$changed} { puts stderr "lef_damage: nothing to damage ($mode $pin) in $in"; exit 2 }
+file mkdir [file dirname $out]
+set f [open $out w]; puts -nonewline $f [join $out_lines \n]; close $f

@@ -1,0 +1,51 @@
+# LEF view: committed and current, well-formed for placement on unithd, and
+# read by OpenROAD beside the kit's technology LEF without a warning.
+# Sourced by tests/run.tcl (check, slurp, current come from there).
+
+# what a placer and router need from the cell's LEF
+proc lef_sane {lef cell} {
+    set t [slurp $lef]
+    set bad {}
+    if {![regexp "MACRO $cell\\M(.*?)\\nEND $cell\\M" $t - m]} { return [list 0 "no MACRO $cell in $lef"] }
+    if {![regexp -line {^\s*CLASS CORE ;} $m]} { lappend bad "no CLASS CORE" }
+    if {![regexp -line {^\s*SITE unithd ;} $m]} { lappend bad "no SITE unithd" }
+    if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $m - w h]} {
+        lappend bad "no SIZE"
+    } else {
+        set sites [expr {$w / 0.46}]
+        if {abs($sites - round($sites)) > 1e-6} { lappend bad "width $w is not a whole number of 0.46 um sites" }
+        if {abs($h - 2.72) > 1e-6} { lappend bad "height $h is not 2.72" }
+    }
+    set pins [regexp -all -inline -line {^\s*PIN\s+\S+} $m]
+    if {![llength $pins]} { lappend bad "no pins" }
+    foreach p $pins {
+        set p [lindex $p 1]
+        if {![regexp "\\n\\s*PIN $p\\s*\\n(.*?)\\n\\s*END $p\\s*\\n" $m - body]} { lappend bad "pin $p not closed"; continue }
+        if {![regexp -line {^\s*DIRECTION\s+(INPUT|OUTPUT|INOUT)} $body]} { lappend bad "$p has no DIRECTION" }
+        if {![regexp -line {^\s*USE\s+(\S+)} $body - use]} { lappend bad "$p has no USE"; set use "" }
+        set ports [regexp -all -line {^\s*PORT\s*$} $body]
+        if {$ports != 1} { lappend bad "$p has $ports PORTs" }
+        if {$p in {VPWR VGND} && ![regexp {LAYER met1 ;} $body]} { lappend bad "$p has no met1" }
+        if {$p in {VPWR VGND} && $use ni {POWER GROUND}} { lappend bad "$p is USE $use" }
+    }
+    foreach p {VPWR VGND} { if {"PIN $p" ni [lmap x $pins {string trim $x}]} { lappend bad "no pin $p" } }
+    list [expr {![llength $bad]}] [expr {[llength $bad] ? [join $bad {; }] : "CLASS CORE, SITE unithd, $w x $h, [llength $pins] pins"}]
+}
+# OpenROAD's read of the LEF: zero warnings and zero errors
+proc openroad_clean {rpt} {
+    set t [slurp $rpt]
+    if {![regexp -line {^openroad_read: \S+ (\d+) warnings (\d+) errors} $t line w e]} {
+        return [list 0 "no verdict line in $rpt"]
+    }
+    set first [lindex [regexp -all -inline -line {^(?:warning|error): .*$} $t] 0]
+    list [expr {$w == 0 && $e == 0}] [string trim "$line $first"]
+}
+
+foreach cell [dict keys $::library] {
+    set lef cells/$cell/$cell.lef
+    check "$lef up to date" 1 current $lef
+    check "$cell lef well-formed for unithd" 1 lef_sane $lef $cell
+    check "$cell lef well-formed, site renamed" 0 lef_sane build/damage/lef_site/$cell/$cell.lef $cell
+    check "$cell lef read by openroad without warnings" 1 openroad_clean build/$cell/openroad_read.rpt
+    check "$cell lef read by openroad, site renamed" 0 openroad_clean build/damage/lef_site/$cell/openroad_read.rpt
+}
