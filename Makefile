@@ -100,7 +100,10 @@ $(B)/damage/swap/$(1)/capture.rpt: $(B)/damage/swap/$(1)/$(1).pex.spice cells/$(
 	tclsh char/capture.tcl $(1) tt_025C_1v80 $$< cells/$(1)/$(1).v 40 1 $$@ || true
 	@test -s $$@
 
-cells/$(1)/$(1).md: $(foreach k,$(CORNERS),$(B)/$(1)/meas_$(k).tcl) \
+$(B)/$(1)/$(1).png: $(B)/$(1)/$(1).gds flow/png.py
+	klayout -zz -r flow/png.py -rd gds=$$< -rd cell=$(1) -rd out=$$@
+
+cells/$(1)/$(1).md: $(B)/$(1)/$(1).png $(foreach k,$(CORNERS),$(B)/$(1)/meas_$(k).tcl) \
 		$(foreach k,$(CORNERS),$(B)/kit/$(KIT)/meas_$(k).tcl) char/report.tcl $(B)/$(1)/lvs.rpt $(B)/$(1)/klayout.rpt
 	tclsh char/report.tcl $(1) $$@
 endef

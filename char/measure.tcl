@@ -13,7 +13,5 @@ if {[catch {
     dict set r area [flop::area $mag]
     dict set r seconds [expr {([clock milliseconds] - $t)/1000.0}]
 } err]} { puts stderr "measure: $cell $cornername: $err"; exit 1 }
-file mkdir [file dirname $out]
-set f [open $out.tmp w]; puts $f $r; close $f
-file rename -force $out.tmp $out
+spice::save $out $r
 puts "measure: $cell $cornername done in [dict get $r seconds] s"

@@ -305,8 +305,6 @@ if {[info exists argv0] && [file tail $argv0] eq "nldm.tcl"} {
         dict set r area [flop::area $mag]
         dict set r seconds [expr {([clock milliseconds] - $t)/1000.0}]
     } err]} { puts stderr "nldm: $cell $cornername: $err"; exit 1 }
-    file mkdir [file dirname $out]
-    set f [open $out.tmp w]; puts $f $r; close $f
-    file rename -force $out.tmp $out
+    spice::save $out $r
     puts "nldm: $cell $cornername done in [dict get $r seconds] s"
 }

@@ -4,8 +4,7 @@
 # driven by the same bench in the same run). Writes a short markdown report.
 # usage: tclsh char/report.tcl <cell> <out.md>
 set here [file dirname [info script]]
-source [file join $here corners.tcl]
-source [file join $here .. cells library.tcl]
+source [file join $here flop.tcl]
 lassign $argv cell out
 if {[llength $argv] != 2} { puts stderr "usage: report.tcl cell out.md"; exit 2 }
 set info [cellinfo $cell]
@@ -39,10 +38,21 @@ set rows {
     leak  "leakage, mean of 4 states (nW)"      1e9  %.2f
     area  "area (um2)"                          1    %.2f
 }
-set md "# $cell\n\n[dict get $info title]. Measured beside sky130_fd_sc_hd__$ref in the same run:\n"
-append md "both extracted by Magic with parasitic R and C from their layouts (the kit cell from\n"
-append md "the kit's GDS), same models (libs.tech/combined), same bench: input transition\n"
-append md "60 ps (10-90%), load 5 fF, setup and hold by search to a 10% Tcq push-out.\n"
+dict with info {}
+set ev [expr {$edge eq "rise" ? "rising" : "falling"}]
+set md "# $cell\n\n$title.\n\n"
+append md "| pin | direction | function |\n|---|---|---|\n"
+append md "| $clock | input | clock; captures on the $ev edge |\n| $data | input | data |\n"
+append md "| $output | output | $output = $data at the last $ev edge of $clock |\n"
+append md "| VPWR, VGND | supply | met1 rails, 0.48 um, on the row edges |\n| VPB, VNB | bulk | nwell, pwell |\n\n"
+append md "Footprint [format %.2f [expr {[flop::area build/$cell/$cell.mag]/2.72}]] x 2.72 um\n"
+append md "([expr {round([flop::area build/$cell/$cell.mag]/2.72/0.46)}] unithd sites); largest load on $output: [expr {$maxcap*1000}] fF\n"
+append md "(the Liberty's max_capacitance). Views: `$cell.cdl`, `$cell.tcl` (drawing),\n"
+append md "`$cell.lef`, `${cell}__<corner>.lib`, `$cell.v`. Layout: `build/$cell/$cell.png`, made by `make`.\n\n"
+append md "Measured beside sky130_fd_sc_hd__$ref in the same run: both extracted by Magic\n"
+append md "with parasitic R and C from their layouts (the kit cell from the kit's GDS), same\n"
+append md "models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load\n"
+append md "5 fF, setup and hold by search to a 10% Tcq push-out.\n"
 set fig {}
 foreach {k sec v t} $::corners {
     set a [figures [load build/$cell/meas_$k.tcl]]

@@ -127,3 +127,10 @@ proc spice::collect {p i} {
     set ::spice::done $i
 }
 proc spice::run {deck} { lindex [runall [list $deck]] 0 }
+
+# Write a result dict to `out` in one step, so a failed run leaves no half file.
+proc spice::save {out data} {
+    file mkdir [file dirname $out]
+    set f [open $out.tmp w]; puts $f $data; close $f
+    file rename -force $out.tmp $out
+}

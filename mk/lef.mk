@@ -30,3 +30,20 @@ $(B)/damage/lef_site/$(1)/openroad_read.rpt: $(B)/damage/lef_site/$(1)/$(1).lef 
 	@test -s $$@ || { tail -5 $$(@D)/openroad_read.log; exit 1; }
 endef
 $(foreach c,$(CELLS),$(eval $(call LEF_RULES,$(c))))
+
+# LEF versus layout: pins on the layout's shapes and labels; the planted fault
+# moves the data pin off its shape
+define LEFCHECK_RULES
+$(B)/$(1)/lefcheck.rpt: cells/$(1)/$(1).lef $(B)/$(1)/$(1).gds flow/lefcheck.tcl
+	tclsh flow/lefcheck.tcl $$< $(B)/$(1)/$(1).mag $(1) > $$@ 2>&1 || true
+	@test -s $$@
+
+$(B)/damage/lef_move/$(1)/$(1).lef: cells/$(1)/$(1).lef tests/cases/lef_damage.tcl
+	tclsh tests/cases/lef_damage.tcl $$< $$@ $(1) move @data
+
+$(B)/damage/lef_move/$(1)/lefcheck.rpt: $(B)/damage/lef_move/$(1)/$(1).lef $(B)/$(1)/$(1).gds flow/lefcheck.tcl
+	tclsh flow/lefcheck.tcl $$< $(B)/$(1)/$(1).mag $(1) > $$@ 2>&1 || true
+	@test -s $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call LEFCHECK_RULES,$(c))))
+TEST_TARGETS += $(foreach c,$(CELLS),$(B)/$(c)/lefcheck.rpt $(B)/damage/lef_move/$(c)/lefcheck.rpt)

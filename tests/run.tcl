@@ -17,10 +17,17 @@ proc slurp {file} {
     set f [open $file]; set t [read $f]; close $f; return $t
 }
 # run a predicate; a missing report counts as a failure with its reason
+set faults {}
 proc check {name expect pred args} {
-    if {[catch {$pred {*}$args} r]} { result $name 0 $r; return }
+    if {[catch {$pred {*}$args} r]} {
+        result $name 0 $r
+        if {!$expect} { lappend ::faults "$name ($pred): missed, no report" }
+        return
+    }
     lassign $r ok why
-    if {$expect} { result $name $ok $why } else { result "$name (damaged copy must fail)" [expr {!$ok}] "the check passed on a damaged copy: $why" }
+    if {$expect} { result $name $ok $why; return }
+    result "$name (damaged copy must fail)" [expr {!$ok}] "the check passed on a damaged copy: $why"
+    lappend ::faults "$name ($pred): [expr {$ok ? "missed" : "caught"}]"
 }
 
 # ---- predicates
@@ -83,5 +90,7 @@ foreach cell [dict keys $::library] {
 }
 # further checks, one file each, using the same `check` and predicates
 foreach f [lsort [glob -nocomplain tests/checks/*.tcl]] { source $f }
+# the damage suite: one line per planted fault
+foreach f $faults { puts "fault: $f" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

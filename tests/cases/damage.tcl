@@ -1,15 +1,36 @@
 # Planted layout faults, applied after a cell is drawn (flow/build.tcl with
 # CEDAR_DAMAGE=<fault>) to a copy built under build/damage/. Each must be
-# caught by the check named in tests/run.tcl.
+# caught by the checks named in tests/run.tcl and tests/checks/.
 namespace eval damage {
-    # per cell: a li1 edge sitting at exactly the li1 spacing from its
-    # neighbour, and the 0.01 um widening that makes it a violation
-    variable li_spacing {
-        cedar_pdff_1 {locali 4.015 0.985 4.025 1.315}
+    # per cell, in um:
+    # li_spacing  a li1 edge at exactly the li1 spacing from its neighbour, and
+    #             the 0.01 um widening that makes it a violation (DRC)
+    # no_contact  the only diffusion contact of a node (cedar_pdff_1: Z's on the
+    #             n side), turned back into plain diffusion (LVS)
+    # node_cut    a piece of li1 whose removal splits an inner node (cedar_pdff_1:
+    #             the X strap between its p contact and the rest of X) (LVS, simulation)
+    variable faults {
+        cedar_pdff_1 {
+            li_spacing {locali 4.015 0.985 4.025 1.315}
+            no_contact {ndc ndiff 2.215 0.38 2.385 0.55}
+            node_cut   {locali 5.47 1.0 5.64 1.3}
+        }
     }
 }
-proc damage::li_spacing {cell} {
-    variable li_spacing
-    if {![dict exists $li_spacing $cell]} { error "damage: no li_spacing fault defined for $cell" }
-    lay::rect {*}[dict get $li_spacing $cell]
+proc damage::where {cell fault} {
+    variable faults
+    if {![dict exists $faults $cell $fault]} { error "damage: no $fault fault defined for $cell" }
+    dict get $faults $cell $fault
+}
+proc damage::li_spacing {cell} { lay::rect {*}[where $cell li_spacing] }
+proc damage::no_contact {cell} {
+    lassign [where $cell no_contact] cut diff x1 y1 x2 y2
+    lay::setbox $x1 $y1 $x2 $y2
+    magic::erase $cut
+    magic::paint $diff
+}
+proc damage::node_cut {cell} {
+    lassign [where $cell node_cut] layer x1 y1 x2 y2
+    lay::setbox $x1 $y1 $x2 $y2
+    magic::erase $layer
 }

@@ -3,14 +3,16 @@
 #   shrink <pin>: every li1 RECT of the pin shrinks by 0.05 um on each side (a
 #                 RECT that vanishes is dropped), too narrow for any 0.17 um mcon,
 #                 so the pin has fewer than two access points (flow/pinaccess.tcl)
+#   move <pin>:   every li1 RECT of the pin moves 1 um to the right, off the
+#                 layout's shapes (flow/lefcheck.tcl)
 #   site:         the SITE statement names a site no technology LEF defines, so
 #                 OpenROAD warns when it reads the LEF (flow/openroad_read.tcl)
 # A pin given as @clock or @data is the cell's clock or data pin from the library table.
-# usage: tclsh tests/cases/lef_damage.tcl <in> <out> <cell> shrink <pin> | site
+# usage: tclsh tests/cases/lef_damage.tcl <in> <out> <cell> shrink|move <pin> | site
 source [file join [file dirname [info script]] .. .. cells library.tcl]
 lassign $argv in out cell mode pin
-if {[llength $argv] < 4 || $mode ni {shrink site}} {
-    puts stderr "usage: lef_damage.tcl in out cell shrink PIN | site"; exit 2
+if {[llength $argv] < 4 || $mode ni {shrink move site}} {
+    puts stderr "usage: lef_damage.tcl in out cell shrink|move PIN | site"; exit 2
 }
 set f [open $in]; set lines [split [read $f] \n]; close $f
 set out_lines {}; set changed 0
@@ -29,8 +31,12 @@ if {$mode eq "site"} {
         if {$inpin && [lindex $w 0] eq "LAYER"} { set layer [lindex $w 1] }
         if {$inpin && $layer eq "li1" && [lindex $w 0] eq "RECT"} {
             lassign [lrange $w 1 4] x0 y0 x1 y1
-            set x0 [expr {$x0 + $d}]; set y0 [expr {$y0 + $d}]
-            set x1 [expr {$x1 - $d}]; set y1 [expr {$y1 - $d}]
+            if {$mode eq "move"} {
+                set x0 [expr {$x0 + 1.0}]; set x1 [expr {$x1 + 1.0}]
+            } else {
+                set x0 [expr {$x0 + $d}]; set y0 [expr {$y0 + $d}]
+                set x1 [expr {$x1 - $d}]; set y1 [expr {$y1 - $d}]
+            }
             incr changed
             if {$x1 - $x0 < 0.005 || $y1 - $y0 < 0.005} continue
             set l [format "        RECT %.3f %.3f %.3f %.3f ;" $x0 $y0 $x1 $y1]

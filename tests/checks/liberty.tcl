@@ -10,12 +10,12 @@ proc sta_clean {rpt cells} {
     }
     list 1 ""
 }
-# the setup check of the first pair uses a negative library setup time
+# the setup check of the first pair uses a negative library setup time:
+# OpenSTA adds minus the setup time to the required time, so it shows > 0
 proc sta_negative_setup {rpt} {
     set t [slurp $rpt]
-    if {![regexp {library setup time\s*\n?[^\n]*?(-?[0-9.]+)} $t - s] &&
-        ![regexp -line {^\s*(-?[0-9.]+)\s+\S+\s+library setup time} $t - s]} { return [list 0 "no setup check in $rpt"] }
-    list [expr {$s < 0}] "library setup time $s"
+    if {![regexp -line {^\s*(-?[0-9.]+)\s+\S+\s+library setup time} $t - s]} { return [list 0 "no setup check in $rpt"] }
+    list [expr {-$s < 0}] "setup time used [expr {-$s}] ns"
 }
 proc lib_negative_setup {lib} {
     set t [slurp $lib]

@@ -49,3 +49,13 @@ foreach cell [dict keys $::library] {
     check "$cell lef read by openroad without warnings" 1 openroad_clean build/$cell/openroad_read.rpt
     check "$cell lef read by openroad, site renamed" 0 openroad_clean build/damage/lef_site/$cell/openroad_read.rpt
 }
+
+# LEF pins lie on the layout's pin shapes and labels
+proc lefcheck_ok {rpt} {
+    set t [string trim [slurp $rpt]]
+    list [string match "lefcheck: * ok*" $t] [lindex [split $t \n] 0]
+}
+foreach cell [dict keys $::library] {
+    check "$cell lef pins on the layout's shapes" 1 lefcheck_ok build/$cell/lefcheck.rpt
+    check "$cell lef pins on the layout's shapes, data pin moved" 0 lefcheck_ok build/damage/lef_move/$cell/lefcheck.rpt
+}

@@ -1,0 +1,26 @@
+# Planted layout faults beyond the li1 spacing cut (tests/cases/damage.tcl):
+# a node's only contact removed must fail LVS; an inner node cut must fail LVS
+# and the capture simulation of the damaged extraction.
+define DAMAGE_RULES
+$(B)/damage/$(2)/$(1)/$(1).gds: cells/$(1)/$(1).tcl tests/cases/damage.tcl $(LAYOUT_SRC) | check-env
+	@mkdir -p $$(@D)
+	CEDAR_CELL=$(1) CEDAR_OUT=$$(@D) CEDAR_DAMAGE=$(2) $(MAGIC) flow/build.tcl > $$(@D)/build.log 2>&1
+	@grep -q "^build: wrote" $$(@D)/build.log || { tail -5 $$(@D)/build.log; rm -f $$@; exit 1; }
+
+$(B)/damage/$(2)/$(1)/$(1).lvs.spice: $(B)/damage/$(2)/$(1)/$(1).gds flow/extract.tcl
+	CEDAR_CELL=$(1) CEDAR_OUT=$$(@D) CEDAR_MODE=lvs $(MAGIC) flow/extract.tcl > $$(@D)/extract_lvs.log 2>&1
+
+$(B)/damage/$(2)/$(1)/$(1).pex.spice: $(B)/damage/$(2)/$(1)/$(1).gds flow/extract.tcl
+	CEDAR_CELL=$(1) CEDAR_OUT=$$(@D) CEDAR_MODE=pex $(MAGIC) flow/extract.tcl > $$(@D)/extract_pex.log 2>&1
+
+$(B)/damage/$(2)/$(1)/lvs.rpt: $(B)/damage/$(2)/$(1)/$(1).lvs.spice cells/$(1)/$(1).cdl flow/lvs.tcl
+	tclsh flow/lvs.tcl $$< cells/$(1)/$(1).cdl $(1) $$(@D) > $$@ || true
+
+$(B)/damage/$(2)/$(1)/capture.rpt: $(B)/damage/$(2)/$(1)/$(1).pex.spice cells/$(1)/$(1).v char/capture.tcl
+	tclsh char/capture.tcl $(1) tt_025C_1v80 $$< cells/$(1)/$(1).v 40 1 $$@ || true
+	@test -s $$@
+endef
+$(foreach c,$(CELLS),$(foreach f,no_contact node_cut,$(eval $(call DAMAGE_RULES,$(c),$(f)))))
+TEST_TARGETS += $(foreach c,$(CELLS),$(B)/damage/no_contact/$(c)/lvs.rpt \
+                  $(B)/damage/node_cut/$(c)/lvs.rpt $(B)/damage/node_cut/$(c)/capture.rpt)
+damage: $(foreach c,$(CELLS),$(B)/damage/no_contact/$(c)/lvs.rpt $(B)/damage/node_cut/$(c)/capture.rpt)
