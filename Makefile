@@ -74,6 +74,10 @@ $(B)/$(1)/capture_%.rpt: $(B)/$(1)/$(1).pex.spice cells/$(1)/$(1).v char/capture
 	tclsh char/capture.tcl $(1) $$* $$< cells/$(1)/$(1).v 40 1 $$@ || true
 	@test -s $$@
 
+$(B)/$(1)/maxcap_%.rpt: $(B)/$(1)/$(1).pex.spice cells/$(1)/$(1).v char/capture.tcl $(CHAR_SRC)
+	tclsh char/capture.tcl $(1) $$* $$< cells/$(1)/$(1).v 40 1 $$@ maxcap || true
+	@test -s $$@
+
 # ---- planted faults on copies (tests/cases), each must be caught
 $(B)/damage/li_spacing/$(1)/$(1).gds: cells/$(1)/$(1).tcl tests/cases/damage.tcl $(LAYOUT_SRC) | check-env
 	@mkdir -p $$(@D)
@@ -125,7 +129,8 @@ endef
 $(foreach k,$(KIT),$(eval $(call KIT_RULES,$(k))))
 
 layout:  $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
-sim:     $(foreach c,$(CELLS),$(foreach k,$(SIM_CORNERS),$(B)/$(c)/capture_$(k).rpt))
+sim:     $(foreach c,$(CELLS),$(foreach k,$(SIM_CORNERS),$(B)/$(c)/capture_$(k).rpt) \
+           $(foreach k,$(CORNERS),$(B)/$(c)/maxcap_$(k).rpt))
 damage:  $(foreach c,$(CELLS),$(B)/damage/li_spacing/$(c)/klayout.rpt $(B)/damage/swap/$(c)/lvs.rpt $(B)/damage/swap/$(c)/capture.rpt)
 drc:     $(foreach c,$(CELLS),$(B)/$(c)/drc.rpt $(B)/$(c)/klayout.rpt)
 lvs:     $(foreach c,$(CELLS),$(B)/$(c)/lvs.rpt)

@@ -3,10 +3,13 @@
 # ngspice and the cell's Verilog model in iverilog get the same stimulus, and
 # the Q each samples before every next edge must agree with each other and
 # with the data driven.
-# usage: tclsh char/capture.tcl <cell> <corner> <netlist> <model.v> <nbits> <seed> <out>
+# With "maxcap" as an 8th argument Q drives the cell's max_capacitance
+# (cells/library.tcl) instead of the bench's 5 fF.
+# usage: tclsh char/capture.tcl <cell> <corner> <netlist> <model.v> <nbits> <seed> <out> ?maxcap?
 source [file join [file dirname [info script]] flop.tcl]
-lassign $argv cell cornername netlist model n seed out
-if {[llength $argv] != 7} { puts stderr "usage: capture.tcl cell corner netlist model.v nbits seed out"; exit 2 }
+lassign $argv cell cornername netlist model n seed out load
+if {[llength $argv] ni {7 8}} { puts stderr "usage: capture.tcl cell corner netlist model.v nbits seed out ?maxcap?"; exit 2 }
+if {$load eq "maxcap"} { set flop::load [expr {[dict get [cellinfo $cell] maxcap]*1e-12}] }
 foreach f [list $netlist $model] { if {![file exists $f]} { puts stderr "capture: no file $f"; exit 2 } }
 expr {srand($seed)}
 # random bits, with both data edges and runs of equal values guaranteed
@@ -40,7 +43,7 @@ set verilog [split [string trim [exec vvp -n [file rootname $out].vvp]] \n]
 set verilog [lsearch -all -inline -regexp $verilog {^[01xz]$}]
 
 set ok [expr {$spice eq $bits && $verilog eq $bits}]
-set msg [format "capture: %s %s %d bits: %s" $cell $cornername $n [expr {$ok ? "match" : "MISMATCH"}]]
+set msg [format "capture: %s %s %d bits, load %.0f fF: %s" $cell $cornername $n [expr {$flop::load*1e15}] [expr {$ok ? "match" : "MISMATCH"}]]
 set f [open $out w]
 puts $f $msg
 puts $f "data    $bits"

@@ -47,7 +47,7 @@ proc lvs_match {rpt cell} {
 }
 proc capture_match {rpt} {
     set t [lindex [split [slurp $rpt] \n] 0]
-    list [string match "capture: * bits: match" $t] $t
+    list [string match "capture: *: match" $t] $t
 }
 proc setup_negative {meas} {
     set m [slurp $meas]
@@ -81,6 +81,9 @@ foreach cell [dict keys $::library] {
     check "$cell lvs with D and CLK swapped in the CDL" 0 lvs_match $d/swap/$cell/lvs.rpt $cell
     foreach k {tt_025C_1v80 ss_100C_1v60} {
         check "$cell capture random data after extraction $k" 1 capture_match $b/capture_$k.rpt
+    }
+    foreach {k - - -} $::corners {
+        check "$cell capture at its max_capacitance $k" 1 capture_match $b/maxcap_$k.rpt
     }
     check "$cell capture with D and CLK swapped" 0 capture_match $d/swap/$cell/capture.rpt
     check "$cell setup negative at tt" 1 setup_negative $b/meas_tt_025C_1v80.tcl
