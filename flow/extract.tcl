@@ -36,12 +36,32 @@ switch -- $mode {
     }
     default { puts stderr "extract: CEDAR_MODE is lvs or pex, not '$mode'"; exit 2 }
 }
-# replace the netlist only when it changed, so that the long benches that
-# read it are not re-run for a layout rebuilt to the same shapes
 cd ..
 set new $cell.$mode.spice.new
 set old $cell.$mode.spice
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+
+# ext2spice writes parasitic R and C in hash order, which changes from run to
+# run; the simulator's last digits follow the element order. Sort them (and
+# number them in that order) so the same layout always gives the same netlist.
+set lines [split [string trimright [slurp $new] \n] \n]
+set sorted {}; set rc {R {} C {}}
+foreach l $lines {
+    set k [string index $l 0]
+    if {$k in {R C} && [regexp {^[RC]\S*\s+(.*)$} $l - rest]} { dict lappend rc $k $rest; continue }
+    if {[string match -nocase .ends* $l]} {
+        foreach k {R C} {
+            set i 0
+            foreach rest [lsort [dict get $rc $k]] { lappend sorted "$k$i $rest"; incr i }
+            dict set rc $k {}
+        }
+    }
+    lappend sorted $l
+}
+set f [open $new w]; puts $f [join $sorted \n]; close $f
+
+# replace the netlist only when it changed, so that the long benches that
+# read it are not re-run for a layout rebuilt to the same shapes
 if {[file exists $old] && [slurp $old] eq [slurp $new]} {
     file delete $new
     puts "extract: $out/$old unchanged"
