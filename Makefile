@@ -12,7 +12,8 @@ JOBS    ?= $(shell nproc)
 export CEDAR_JOBS ?= $(JOBS)
 
 LAYOUT_SRC := layout/lib.tcl tech/rules.tcl flow/build.tcl
-CHAR_SRC   := char/spice.tcl char/flop.tcl char/corners.tcl char/measure.tcl cells/library.tcl
+MODELS     := $(B)/models/sky130.lib
+CHAR_SRC   := $(MODELS) char/spice.tcl char/flop.tcl char/corners.tcl char/measure.tcl cells/library.tcl
 
 .PHONY: all layout drc lvs pex sim measure views damage test clean check-env
 .DELETE_ON_ERROR:
@@ -36,9 +37,15 @@ all: views
 
 views: $(VIEWS)
 
+TOOLS := magic netgen klayout ngspice iverilog vvp tclsh sta openroad
 check-env:
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: point it at the directory holding sky130A" >&2; exit 2; }
 	@test -d "$$PDK_ROOT/sky130A" || { echo "no sky130A under PDK_ROOT=$$PDK_ROOT" >&2; exit 2; }
+	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "$$t is not on PATH (see README, Tools)" >&2; exit 2; }; done
+
+# the kit's ngspice models, trimmed to the devices cells use
+$(MODELS): char/models.tcl | check-env
+	tclsh char/models.tcl $@
 
 # ---- per-cell rules
 define CELL_RULES
@@ -58,7 +65,7 @@ $(B)/$(1)/klayout.rpt: $(B)/$(1)/drc.rpt flow/klayout_drc.tcl
 $(B)/$(1)/$(1).lvs.spice: $(B)/$(1)/$(1).gds flow/extract.tcl
 	CEDAR_CELL=$(1) CEDAR_OUT=$(B)/$(1) CEDAR_MODE=lvs $(MAGIC) flow/extract.tcl > $(B)/$(1)/extract_lvs.log 2>&1
 
-$(B)/$(1)/lvs.rpt: $(B)/$(1)/$(1).lvs.spice cells/$(1)/$(1).cdl flow/lvs.tcl
+$(B)/$(1)/lvs.rpt: $(B)/$(1)/$(1).lvs.spice cells/$(1)/$(1).cdl flow/lvs.tcl flow/lvsjson.tcl
 	tclsh flow/lvs.tcl $$< cells/$(1)/$(1).cdl $(1) $(B)/$(1) > $$@ || true
 
 $(B)/$(1)/$(1).pex.spice: $(B)/$(1)/$(1).gds flow/extract.tcl
@@ -94,7 +101,7 @@ $(B)/damage/li_spacing/$(1)/klayout.rpt: $(B)/damage/li_spacing/$(1)/drc.rpt flo
 $(B)/damage/swap/$(1)/$(1).cdl: cells/$(1)/$(1).cdl tests/cases/swap.tcl
 	tclsh tests/cases/swap.tcl $$< $$@ $(1) @clock @data body
 
-$(B)/damage/swap/$(1)/lvs.rpt: $(B)/$(1)/$(1).lvs.spice $(B)/damage/swap/$(1)/$(1).cdl flow/lvs.tcl
+$(B)/damage/swap/$(1)/lvs.rpt: $(B)/$(1)/$(1).lvs.spice $(B)/damage/swap/$(1)/$(1).cdl flow/lvs.tcl flow/lvsjson.tcl
 	tclsh flow/lvs.tcl $$< $(B)/damage/swap/$(1)/$(1).cdl $(1) $$(@D) > $$@ || true
 
 $(B)/damage/swap/$(1)/$(1).pex.spice: $(B)/$(1)/$(1).pex.spice tests/cases/swap.tcl

@@ -27,15 +27,16 @@ proc flop::conn {info} {
 
 # Clock PWL: active edges (50% crossings) at t0 + k*P, k = 0..n-1. For a
 # falling-edge flop the waveform is inverted.
-proc flop::clock {info cornername n {r {}} {P {}}} {
+proc flop::clock {info cornername n {r {}} {P {}} {t0 {}}} {
     if {$P eq ""} { set P [period $cornername] }
+    if {$t0 eq ""} { set t0 $flop::t0 }
     if {$r eq ""} { set r [ramp] }
     set v [dict get [corner $cornername] vdd]
     set lo 0; set hi $v
     if {[dict get $info edge] eq "fall"} { set lo $v; set hi 0 }
     set pts [list 0 $lo]
     for {set k 0} {$k < $n} {incr k} {
-        set e [expr {$flop::t0 + $k*$P}]
+        set e [expr {$t0 + $k*$P}]
         lappend pts [expr {$e - $r/2}] $lo [expr {$e + $r/2}] $hi \
                     [expr {$e + $P/2 - $r/2}] $hi [expr {$e + $P/2 + $r/2}] $lo
     }
@@ -44,8 +45,10 @@ proc flop::clock {info cornername n {r {}} {P {}}} {
 
 # Data PWL from a list of {time value} changes (50% crossings), starting at v0.
 proc flop::data {cornername v0 changes {r {}}} {
-    set v [dict get [corner $cornername] vdd]
     if {$r eq ""} { set r [ramp] }
+    spice::pwl d d [datapoints [dict get [corner $cornername] vdd] $v0 $changes $r]
+}
+proc flop::datapoints {v v0 changes r} {
     set pts [list 0 [expr {$v0*$v}]]
     set cur $v0
     foreach {t b} $changes {
@@ -53,10 +56,10 @@ proc flop::data {cornername v0 changes {r {}}} {
         lappend pts [expr {$t - $r/2}] [expr {$cur*$v}] [expr {$t + $r/2}] [expr {$b*$v}]
         set cur $b
     }
-    spice::pwl d d $pts
+    return $pts
 }
 
-proc flop::deck {cell netlist cornername body tstop {tstep 5p}} {
+proc flop::deck {cell netlist cornername body tstop {tstep 10p}} {
     set info [cellinfo $cell]
     set d [spice::head $cornername $netlist]
     append d [spice::inst dut $netlist $cell [conn $info]] \n
@@ -66,183 +69,156 @@ proc flop::deck {cell netlist cornername body tstop {tstep 5p}} {
     return $d
 }
 
-# Setup and hold by search. A trial is two clock cycles: a prep edge captures
-# the opposite of what the test edge should capture, so every trial starts
-# from the same state whatever the trial before it did; then the data makes
-# one transition at the swept time around the test edge.
+# Setup and hold by search. A trial is one simulation of two clock cycles: a
+# prep edge captures the opposite of what the test edge should capture, then
+# the data makes one transition at the swept time around the test edge.
 #   setup: D takes its new value `delta` before the test edge; the flop must
 #          capture it, with Tcq no more than 10% above the nominal Tcq.
 #   hold:  D leaves the value being captured `delta` after the test edge; the
 #          flop must still capture and keep the old value, Tcq again within 10%.
-# Trials for a rising and a falling data edge share a deck. The first trial of
-# each edge has its data far from the edge and gives the nominal Tcq. A search
-# narrows [lo, hi] K-fold per deck until it is `resolution` wide; the
-# constraint is the hi end, the tightest passing time.
+# Each data edge is searched by its own task (spice::parallel): a session on
+# one circuit whose data source is altered from trial to trial. The first
+# trial has the data far from the edge and gives the nominal Tcq; bisection
+# then narrows [lo, hi] until it is `resolution` wide; the constraint is the
+# hi end, the tightest passing time.
 
 # Period for ramps cr (clock) and dr (data), 0-100% times.
 proc flop::cycle {cornername cr dr} { expr {[period $cornername] + 4*max($cr, $dr)} }
 
-# One deck for `kind`: rising-edge trials rdeltas then falling-edge trials
-# fdeltas. Returns {deck vdd P}; trial k's measurements are tcq$k, back$k, qend$k.
-proc flop::trialdeck {cell netlist cornername kind rdeltas fdeltas cr dr {tstep 5p}} {
-    set info [cellinfo $cell]
-    set P [cycle $cornername $cr $dr]
-    set v [dict get [corner $cornername] vdd]
-    set ce [expr {[dict get $info edge] eq "rise" ? "RISE" : "FALL"}]
-    set trials {}
-    foreach r $rdeltas { lappend trials rise $r }
-    foreach f $fdeltas { lappend trials fall $f }
-    set changes {}
-    set meas ""
-    set k 0
-    set v0 {}
-    foreach {dedge delta} $trials {
-        set ep [expr {$flop::t0 + (2*$k + 1)*$P}]
-        set et [expr {$ep + $P}]
-        if {$kind eq "setup"} {
-            set q [expr {$dedge eq "rise"}]
-            set prep [expr {!$q}]
-            lappend changes [expr {$ep - $P/2}] $prep [expr {$et - $delta}] $q
-        } else {
-            set q [expr {$dedge ne "rise"}]
-            set prep [expr {!$q}]
-            lappend changes [expr {$ep - $P/2}] $prep [expr {$ep + $P/2}] $q [expr {$et + $delta}] $prep
-        }
-        if {$v0 eq ""} { set v0 $prep }
-        set td [expr {$et - $P/4}]
-        append meas [format "meas tran tcq%d TRIG v(clk) VAL=%g %s=1 TD=%.5e TARG v(q) VAL=%g %s=1 TD=%.5e\n" \
-            $k [expr {$v/2}] $ce $td [expr {$v/2}] [expr {$q ? "RISE" : "FALL"}] $td]
-        append meas [format "meas tran back%d WHEN v(q)=%g %s=1 TD=%.5e\n" $k [expr {$v/2}] [expr {$q ? "FALL" : "RISE"}] $et]
-        append meas [format "meas tran qend%d FIND v(q) AT=%.5e\n" $k [expr {$et + 0.9*$P}]]
-        incr k
-    }
-    set n [expr {2*$k + 1}]
-    set body "[clock $info $cornername $n $cr $P]\n[data $cornername $v0 $changes $dr]\n"
-    append body ".control\nrun\n$meas.endc\n"
-    list [deck $cell $netlist $cornername $body [expr {$flop::t0 + $n*$P}] $tstep] $v $P
+# A trial's timing: prep edge at e0, test edge at et, the end of the run.
+proc flop::trialtimes {P} {
+    set e0 [expr {$P/4}]
+    list $e0 [expr {$e0 + $P}] [expr {$e0 + 2*$P}]
 }
 
-# Judge trial k: right value captured and kept, no glitch, not pushed out.
-proc flop::trial {res k v q tnom P} {
-    if {![dict exists $res tcq$k] || ![dict exists $res qend$k]} { return [list 0 {}] }
-    set t [dict get $res tcq$k]
-    set end [dict get $res qend$k]
+# The circuit of the trials with clock ramp cr and data ramp dr, its data
+# source a placeholder each trial replaces. Returns {circuit vdd P}.
+proc flop::trialcircuit {cell netlist cornername cr dr} {
+    set info [cellinfo $cell]
+    set P [cycle $cornername $cr $dr]
+    lassign [trialtimes $P] e0
+    set c [spice::head $cornername $netlist]
+    append c [spice::inst dut $netlist $cell [conn $info]] \n
+    append c "Cload q 0 $flop::load\n"
+    append c [clock $info $cornername 2 $cr $P $e0] \n
+    append c [data $cornername 0 {} $dr] \n
+    list $c [dict get [corner $cornername] vdd] $P
+}
+
+# One trial in session p: a `kind` trial of data edge `de`, the data `delta`
+# from the test edge. Returns {ok tcq}: right value captured and kept, no
+# glitch, Tcq within the push-out of tnom (not judged when tnom is empty).
+proc flop::trial {p info kind de delta v P dr tnom tstep} {
+    lassign [trialtimes $P] e0 et tend
+    # setup trials: a rising D gives a rising Q; hold trials: the opposite
+    set q [expr {($kind eq "setup") == ($de eq "rise")}]
+    set prep [expr {!$q}]
+    if {$kind eq "setup"} {
+        set ch [list [expr {$et - $delta}] $q]
+    } else {
+        set ch [list [expr {$e0 + $P/2}] $q [expr {$et + $delta}] $prep]
+    }
+    set pts [datapoints $v $prep $ch $dr]
+    set ce [expr {[dict get $info edge] eq "rise" ? "RISE" : "FALL"}]
+    set td [expr {$et - $P/4}]
+    set cmd "alter @vd\[pwl\] = \[ [join [lmap x $pts {format %.6e $x}]] \]\n"
+    append cmd "tran $tstep [format %.5e $tend]\n"
+    append cmd [format "meas tran tcq TRIG v(clk) VAL=%g %s=1 TD=%.5e TARG v(q) VAL=%g %s=1 TD=%.5e\n" \
+        [expr {$v/2}] $ce $td [expr {$v/2}] [expr {$q ? "RISE" : "FALL"}] $td]
+    append cmd [format "meas tran back WHEN v(q)=%g %s=1 TD=%.5e\n" [expr {$v/2}] [expr {$q ? "FALL" : "RISE"}] $et]
+    append cmd [format "meas tran qend FIND v(q) AT=%.5e\n" [expr {$et + 0.9*$P}]]
+    append cmd "destroy all"
+    set res [spice::ask $p $cmd]
+    if {![dict exists $res tcq] || ![dict exists $res qend]} { return [list 0 {}] }
+    set t [dict get $res tcq]
+    set end [dict get $res qend]
     set ok [expr {$q ? $end > 0.9*$v : $end < 0.1*$v}]
-    if {[dict exists $res back$k] && [dict get $res back$k] < $flop::t0 + (2*$k + 2.9)*$P} { set ok 0 }
+    if {[dict exists $res back] && [dict get $res back] < $et + 0.9*$P} { set ok 0 }
     if {$tnom ne "" && $t > $flop::pushout * $tnom} { set ok 0 }
     list $ok $t
 }
 
-# Run searches concurrently. specs: a list of {key kind cr dr ?guess?} where
-# guess, if given, is {rise C fall C halfwidth H}: start from C +- H instead of
-# the whole cycle, widening whenever the boundary turns out to lie outside.
-# Returns a dict key -> {rise C fall C tcq_rise T tcq_fall T}: the constraint
-# for each data edge, and the nominal Tcq of the output edge it causes.
+# Search one data edge in session p. window is {lo hi} to start from, or {}
+# for the whole cycle; the boundary may lie outside a given window, which
+# then widens. Returns {constraint tnom}.
+proc flop::edgesearch {p cell cornername kind de v P dr window res tstep} {
+    set hi0 [expr {0.4*$P - $dr}]
+    set try [list flop::trial $p [cellinfo $cell] $kind $de]
+    set args [list $v $P $dr]
+    lassign [{*}$try $hi0 {*}$args {} $tstep] ok tnom
+    if {!$ok} { error "$cell $cornername: $kind $de fails even with the data [format %.0f [expr {$hi0*1e12}]] ps from the edge" }
+    if {[llength $window]} {
+        lassign $window lo hi
+        set lo [expr {max(-$hi0, $lo)}]; set hi [expr {min($hi0, $hi)}]
+        # the boundary below the window: widen downwards
+        while {[lindex [{*}$try $lo {*}$args $tnom $tstep] 0]} {
+            if {$lo <= -$hi0 + 1e-15} { error "$cell $cornername: $kind $de passes even at [format %.0f [expr {$lo*1e12}]] ps" }
+            lassign [list [expr {max(-$hi0, $lo - 2*($hi - $lo))}] $lo] lo hi
+        }
+        # the boundary above it: widen upwards (hi0 passed as the nominal)
+        while {$hi < $hi0 && ![lindex [{*}$try $hi {*}$args $tnom $tstep] 0]} {
+            lassign [list $hi [expr {min($hi0, $hi + 2*($hi - $lo))}]] lo hi
+        }
+    } else {
+        set lo [expr {-$hi0}]; set hi $hi0
+    }
+    while {$hi - $lo > $res} {
+        set mid [expr {($lo + $hi)/2}]
+        if {[lindex [{*}$try $mid {*}$args $tnom $tstep] 0]} { set hi $mid } else { set lo $mid }
+    }
+    list $hi $tnom
+}
+
+# The searches of one pair of ramps (a task): one session, its data source
+# altered for every trial of every search. jobs: a list of {kind de window}.
+proc flop::pairsearch {cell netlist cornername cr dr jobs tstep} {
+    lassign [trialcircuit $cell $netlist $cornername $cr $dr] circuit v P
+    set p [spice::session $circuit]
+    try {
+        set out {}
+        foreach job $jobs {
+            lassign $job kind de window
+            lappend out [edgesearch $p $cell $cornername $kind $de $v $P $dr $window $flop::resolution $tstep]
+        }
+    } finally {
+        spice::endsession $p
+    }
+    return $out
+}
+
+# Run searches concurrently, a task per pair of ramps. specs: a list of
+# {key kind cr dr ?guess?} where guess, if given, is {rise C fall C halfwidth
+# H}: start from C +- H instead of the whole cycle. Returns a dict key ->
+# {rise C fall C tcq_rise T tcq_fall T}: the constraint for each data edge,
+# and the nominal Tcq of the output edge it causes.
 proc flop::search {cell netlist cornername specs {tstep 25p}} {
-    set K $flop::trials
-    set S {}
+    set pairs {}
     foreach spec $specs {
         lassign $spec key kind cr dr guess
-        set P [cycle $cornername $cr $dr]
-        set hi0 [expr {0.4*$P - $dr}]
         foreach de {rise fall} {
+            set w {}
             if {$guess ne ""} {
                 set c [dict get $guess $de]; set h [dict get $guess halfwidth]
-                set lo [expr {max(-$hi0, $c - $h)}]; set hi [expr {min($hi0, $c + $h)}]
-            } else { set lo [expr {-$hi0}]; set hi $hi0 }
-            dict set S $key $de [dict create lo $lo hi $hi tnom {} checklo 1 checkhi [expr {$hi < $hi0}]]
+                set w [list [expr {$c - $h}] [expr {$c + $h}]]
+            }
+            dict lappend pairs [list $cr $dr] [list $kind $de $w]
+            dict lappend keys [list $cr $dr] [list $key $kind $de]
         }
-        dict set S $key spec $spec
-        dict set S $key hi0 $hi0
     }
-    while 1 {
-        set decks {}; set jobs {}
-        dict for {key st} $S {
-            lassign [dict get $st spec] - kind cr dr
-            set hi0 [dict get $st hi0]
-            set open 0
-            set pts {}
-            foreach de {rise fall} {
-                set s [dict get $st $de]
-                set lo [dict get $s lo]; set hi [dict get $s hi]
-                if {$hi - $lo > $flop::resolution || [dict get $s checklo] || [dict get $s checkhi]} { set open 1 }
-                # trial 0: nominal; then the ends still to be confirmed; then interior points
-                set ds [list $hi0]
-                if {[dict get $s checklo]} { lappend ds $lo }
-                if {[dict get $s checkhi]} { lappend ds $hi }
-                for {set j 1} {$j <= $K} {incr j} { lappend ds [expr {$lo + ($hi-$lo)*$j/($K+1.0)}] }
-                dict set pts $de $ds
-            }
-            if {!$open} continue
-            set rd [dict get $pts rise]; set fd [dict get $pts fall]
-            lassign [trialdeck $cell $netlist $cornername $kind $rd $fd $cr $dr $tstep] deck v P
-            lappend decks $deck
-            lappend jobs [list $key $kind $rd $fd $v $P]
-        }
-        if {![llength $decks]} break
-        foreach res [spice::runall $decks] job $jobs {
-            lassign $job key kind rd fd v P
-            set hi0 [dict get $S $key hi0]
-            foreach de {rise fall} ds [list $rd $fd] off [list 0 [llength $rd]] {
-                set s [dict get $S $key $de]
-                set q [expr {($kind eq "setup") == ($de eq "rise")}]
-                lassign [trial $res $off $v $q {} $P] ok tnom
-                if {!$ok} { error "$cell $cornername: $kind $de fails even with the data [format %.0f [expr {$hi0*1e12}]] ps from the edge" }
-                if {[dict get $s tnom] eq ""} { dict set s tnom $tnom }
-                set tnom [dict get $s tnom]
-                set lo [dict get $s lo]; set hi [dict get $s hi]
-                set i 1
-                set widened 0
-                if {[dict get $s checklo]} {
-                    lassign [trial $res [expr {$off + $i}] $v $q $tnom $P] ok
-                    if {$ok} {
-                        if {$lo <= -$hi0 + 1e-15} { error "$cell $cornername: $kind $de passes even at [format %.0f [expr {$lo*1e12}]] ps" }
-                        # the boundary is below the window: widen downwards
-                        dict set s hi $lo
-                        dict set s lo [expr {max(-$hi0, $lo - 2*($hi - $lo))}]
-                        set widened 1
-                    } else { dict set s checklo 0 }
-                    incr i
-                }
-                if {[dict get $s checkhi]} {
-                    lassign [trial $res [expr {$off + $i}] $v $q $tnom $P] ok
-                    if {!$ok && !$widened} {
-                        # the boundary is above the window: widen upwards
-                        dict set s lo $hi
-                        dict set s hi [expr {min($hi0, $hi + 2*($hi - $lo))}]
-                        dict set s checkhi [expr {[dict get $s hi] < $hi0}]
-                        dict set s checklo 0
-                        set widened 1
-                    } elseif {$ok} { dict set s checkhi 0 }
-                    incr i
-                }
-                if {!$widened && !([dict get $s checklo] || [dict get $s checkhi]) && $hi - $lo > $flop::resolution} {
-                    set newlo $lo; set newhi $hi
-                    for {} {$i < [llength $ds]} {incr i} {
-                        set x [lindex $ds $i]
-                        if {$x <= $lo || $x >= $hi} continue
-                        lassign [trial $res [expr {$off + $i}] $v $q $tnom $P] ok
-                        if {$ok} { set newhi [expr {min($newhi, $x)}]; break } else { set newlo $x }
-                    }
-                    dict set s lo $newlo
-                    dict set s hi $newhi
-                }
-                dict set S $key $de $s
-            }
-        }
+    set tasks {}
+    dict for {pair jobs} $pairs {
+        lappend tasks [list {} [list flop::pairsearch $cell $netlist $cornername {*}$pair $jobs $tstep]]
     }
     set out {}
-    dict for {key st} $S {
-        set k [dict get $st spec]
-        set kind [lindex $k 1]
-        set r [dict create rise [dict get $st rise hi] fall [dict get $st fall hi]]
-        # setup trials: a rising D gives a rising Q; hold trials: the opposite
-        if {$kind eq "setup"} {
-            dict set r tcq_rise [dict get $st rise tnom]; dict set r tcq_fall [dict get $st fall tnom]
-        } else {
-            dict set r tcq_rise [dict get $st fall tnom]; dict set r tcq_fall [dict get $st rise tnom]
+    foreach pair [dict keys $pairs] res [spice::parallel $tasks] {
+        foreach k [dict get $keys $pair] r $res {
+            lassign $k key kind de
+            lassign $r c tnom
+            dict set out $key $de $c
+            # setup trials: a rising D gives a rising Q; hold trials: the opposite
+            set qe [expr {($kind eq "setup") == ($de eq "rise") ? "rise" : "fall"}]
+            dict set out $key tcq_$qe $tnom
         }
-        dict set out $key $r
     }
     return $out
 }
@@ -250,7 +226,7 @@ proc flop::search {cell netlist cornername specs {tstep 25p}} {
 # Setup, hold and Tcq with the comparison bench's transitions.
 proc flop::constraints {cell netlist cornername} {
     set r [ramp]
-    set res [search $cell $netlist $cornername [list [list setup setup $r $r] [list hold hold $r $r]] 5p]
+    set res [search $cell $netlist $cornername [list [list setup setup $r $r] [list hold hold $r $r]] 10p]
     dict create setup_rise [dict get $res setup rise] setup_fall [dict get $res setup fall] \
         hold_rise [dict get $res hold rise] hold_fall [dict get $res hold fall] \
         tcq_rise [dict get $res setup tcq_rise] tcq_fall [dict get $res setup tcq_fall]

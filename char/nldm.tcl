@@ -39,8 +39,8 @@ proc nldm::arcs {cell netlist cornername} {
     foreach s $slews {
         set r [ramp $s]
         # long enough for the largest load's transition to finish in a cycle
-        set P [expr {10e-9 + 4*$r}]
-        set n 5
+        set P [expr {8e-9 + 4*$r}]
+        set n 3
         set d [spice::head $cornername $netlist]
         set j 0
         foreach L [concat $loads idle] {
@@ -57,8 +57,8 @@ proc nldm::arcs {cell netlist cornername} {
         for {set k 0} {$k < $n} {incr k} { lappend ch [expr {$flop::t0 + $k*$P - $P/2}] [expr {$k % 2}] }
         append d [flop::data $cornername 0 [lrange $ch 2 end] $rd] \n "Vdi didle 0 0\n"
         append d ".control\nrun\n"
-        # edge 3 makes Q rise, edge 4 makes it fall
-        foreach k {3 4} dir {rise fall} {
+        # edge 0 settles the cell; edge 1 makes Q rise, edge 2 makes it fall
+        foreach k {1 2} dir {rise fall} {
             set e [expr {$flop::t0 + $k*$P}]
             set td [expr {$e - $P/4}]
             set w1 [expr {$e - $P/4}]; set w2 [expr {$e + $P/4}]; set w3 [expr {$e + 3*$P/4}]
@@ -79,7 +79,7 @@ proc nldm::arcs {cell netlist cornername} {
                 }
             }
         }
-        append d ".endc\n.tran 10p [format %.4e [expr {$flop::t0 + $n*$P}]]\n.end\n"
+        append d ".endc\n.tran 20p [format %.4e [expr {$flop::t0 + $n*$P}]]\n.end\n"
         lappend decks $d
     }
     set out {}
@@ -148,7 +148,7 @@ proc nldm::dpin {cell netlist cornername} {
         }
         incr j
     }
-    append d ".endc\n.tran 5p [format %.4e [expr {2e-9 + $P}]]\n.end\n"
+    append d ".endc\n.tran 10p [format %.4e [expr {2e-9 + $P}]]\n.end\n"
     set res [spice::run $d]
     set out {}
     set j 0
@@ -167,94 +167,80 @@ proc nldm::dpin {cell netlist cornername} {
 
 # Minimum clock pulse widths, high and low, at each constraint clock
 # transition: the narrowest phase with which the flop still captures right,
-# Tcq within 10% of nominal. All six searches advance together, a deck each.
+# Tcq within 10% of nominal. Six searches, a task each (spice::parallel).
 proc nldm::pulsewidth {cell netlist cornername} {
     variable cslews
-    set v [dict get [corner $cornername] vdd]
-    set res 10e-12
-    set S {}
-    foreach s $cslews {
-        set r [ramp $s]
-        foreach phase {high low} {
-            dict set S $phase/$s [dict create r $r lo $r hi [expr {[flop::period $cornername]/2 + $r}] tnom {}]
-        }
+    set tasks {}
+    foreach phase {high low} {
+        foreach s $cslews { lappend tasks [list {} [list nldm::pwsearch $cell $netlist $cornername $phase [ramp $s]]] }
     }
-    while 1 {
-        set decks {}; set keys {}; set wss {}
-        dict for {key st} $S {
-            dict with st {}
-            if {$hi - $lo <= $res} continue
-            # widest first: a failed trial leaves Q wrong for the next, and
-            # every narrower width fails too
-            set ws [list $hi]
-            for {set j $flop::trials} {$j >= 1} {incr j -1} { lappend ws [expr {$lo + ($hi-$lo)*$j/($flop::trials+1.0)}] }
-            lappend decks [pwdeck $cell $netlist $cornername [lindex [split $key /] 0] $ws $r]
-            lappend keys $key; lappend wss $ws
-        }
-        if {![llength $decks]} break
-        foreach out [spice::runall $decks] key $keys ws $wss {
-            set st [dict get $S $key]
-            set k 1
-            foreach w $ws {
-                lassign [flop::trial $out $k $v [expr {$k % 2}] [dict get $st tnom] 0] ok t
-                if {$k == 1} {
-                    if {!$ok} { error "$cell $cornername: fails even with a $key ns clock phase of [format %.0f [expr {$w*1e12}]] ps" }
-                    if {[dict get $st tnom] eq ""} { dict set st tnom $t }
-                } elseif {$ok} { dict set st hi $w } else { dict set st lo $w; break }
-                incr k
-            }
-            dict set S $key $st
-        }
-    }
+    set res [spice::parallel $tasks]
     set out {}
     foreach phase {high low} {
-        foreach s $cslews { dict lappend out mpw_$phase [expr {[dict get $S $phase/$s hi]*1e9}] }
+        foreach s $cslews {
+            set res [lassign $res w]
+            dict lappend out mpw_$phase [expr {$w*1e9}]
+        }
     }
     return $out
 }
 
-# A deck of pulse-width trials. Edge 0 captures 0; trial k = 1.. tests edge k,
-# which captures k%2 so that Q toggles. A high-phase trial makes the active
-# phase after edge k last w; a low-phase trial makes the inactive phase before
-# edge k last w. Every other phase lasts L and the data changes in the middle
-# of the long phase before each edge, clear of setup and hold.
-proc nldm::pwdeck {cell netlist cornername phase widths r} {
+# One phase's search by bisection between the clock ramp and half a period.
+# A trial: edge 0 captures 0, the test edge 1 captures 1. A high-phase trial
+# makes the active phase after edge 1 last w; a low-phase trial makes the
+# inactive phase before edge 1 last w. Every other phase lasts L, and the data
+# rises in the middle of the long phase before edge 1, clear of setup and hold.
+proc nldm::pwsearch {cell netlist cornername phase r} {
     set info [cellinfo $cell]
     set v [dict get [corner $cornername] vdd]
     set rise [expr {[dict get $info edge] eq "rise"}]
     set a [expr {$rise ? 0 : $v}]; set b [expr {$v - $a}]
     set L [expr {[flop::period $cornername] + 4*$r}]
-    # phases: the high phase after edge k and the low phase before edge k
-    set n [llength $widths]
-    set e $flop::t0
-    set pts [list 0 $a [expr {$e - $r/2}] $a [expr {$e + $r/2}] $b]
-    set ch {}
-    set meas ""
-    for {set k 0} {$k <= $n} {incr k} {
-        # this edge's high phase, then the low phase before edge k+1
-        set hi [expr {$phase eq "high" && $k >= 1 ? [lindex $widths [expr {$k-1}]] : $L}]
-        set lo [expr {$phase eq "low" && $k < $n ? [lindex $widths $k] : $L}]
-        set f [expr {$e + $hi}]
-        set next [expr {$f + $lo}]
-        lappend pts [expr {$f - $r/2}] $b [expr {$f + $r/2}] $a [expr {$next - $r/2}] $a [expr {$next + $r/2}] $b
-        if {$k >= 1} {
-            set q [expr {$k % 2}]
-            set td [expr {$e - $r}]
-            append meas [format "meas tran tcq%d TRIG v(clk) VAL=%g %s=1 TD=%.5e TARG v(q) VAL=%g %s=1 TD=%.5e\n" \
-                $k [expr {$v/2}] [expr {$rise ? "RISE" : "FALL"}] $td [expr {$v/2}] [expr {$q ? "RISE" : "FALL"}] $td]
-            append meas [format "meas tran qend%d FIND v(q) AT=%.5e\n" $k [expr {$next - $r}]]
+    set e0 $r
+    set c [spice::head $cornername $netlist]
+    append c [spice::inst dut $netlist $cell [flop::conn $info]] \n "Cload q 0 $flop::load\n"
+    append c [spice::pwl clk clk [list 0 $a]] \n
+    append c [flop::data $cornername 0 [list [expr {$phase eq "low" ? $e0 + $L/2 : $e0 + 1.5*$L}] 1]] \n
+    set p [spice::session $c]
+    set lo $r; set hi [expr {[flop::period $cornername]/2 + $r}]
+    set tnom {}
+    set w $hi
+    while 1 {
+        # edge 0, its high phase, the low phase, edge 1, its high phase, the low phase
+        set hi1 [expr {$phase eq "high" ? $w : $L}]
+        set lo0 [expr {$phase eq "low" ? $w : $L}]
+        set e1 [expr {$e0 + $L + $lo0}]
+        set end [expr {$e1 + $hi1 + $L}]
+        set pts [list 0 $a]
+        foreach {e h} [list $e0 $L $e1 $hi1] {
+            lappend pts [expr {$e - $r/2}] $a [expr {$e + $r/2}] $b [expr {$e + $h - $r/2}] $b [expr {$e + $h + $r/2}] $a
         }
-        # data for edge k+1 changes in the middle of the long phase before it
-        if {$k < $n} { lappend ch [expr {$phase eq "low" ? $e + $hi/2 : $f + $lo/2}] [expr {($k+1) % 2}] }
-        set e $next
+        set cmd "alter @vclk\[pwl\] = \[ [join [lmap x $pts {format %.6e $x}]] \]\n"
+        append cmd "tran 25p [format %.5e $end]\n"
+        append cmd [format "meas tran tcq TRIG v(clk) VAL=%g %s=1 TD=%.5e TARG v(q) VAL=%g RISE=1 TD=%.5e\n" \
+            [expr {$v/2}] [expr {$rise ? "RISE" : "FALL"}] [expr {$e1 - $r}] [expr {$v/2}] [expr {$e1 - $r}]]
+        append cmd [format "meas tran qend FIND v(q) AT=%.5e\ndestroy all" [expr {$end - $r}]]
+        set res [spice::ask $p $cmd]
+        set ok [expr {[dict exists $res tcq] && [dict exists $res qend] && [dict get $res qend] > 0.9*$v}]
+        if {$tnom eq ""} {
+            if {!$ok} {
+                spice::endsession $p
+                error "$cell $cornername: fails even with a $phase clock phase of [format %.0f [expr {$w*1e12}]] ps"
+            }
+            set tnom [dict get $res tcq]
+        } elseif {$ok && [dict get $res tcq] <= $flop::pushout*$tnom} { set hi $w } else { set lo $w }
+        if {$hi - $lo <= 10e-12} break
+        set w [expr {($lo + $hi)/2}]
     }
-    set body "[spice::pwl clk clk $pts]\n[flop::data $cornername 0 $ch]\n.control\nrun\n$meas.endc\n"
-    flop::deck $cell $netlist $cornername $body $e 25p
+    spice::endsession $p
+    return $hi
 }
 
 # Setup and hold tables: related (clock) by constrained (data) transition.
-# The fastest pair is searched over the whole cycle; the others start from it,
-# shifted by the difference of the half ramps, and widen if they must.
+# The fastest pair is searched over the whole cycle; the first row and column
+# start from it, and the other entries from the sum of their row's and
+# column's changes from it (constraints vary about additively with the two
+# transitions). A search whose boundary lies outside its window widens it.
 proc nldm::constraints {cell netlist cornername} {
     variable cslews
     set s0 [lindex $cslews 0]
@@ -262,20 +248,27 @@ proc nldm::constraints {cell netlist cornername} {
     set specs {}
     foreach kind {setup hold} { lappend specs [list $kind/$s0/$s0 $kind $r0 $r0] }
     set res [flop::search $cell $netlist $cornername $specs]
-    set specs {}
-    foreach cs $cslews {
-        foreach ds $cslews {
-            if {$cs == $s0 && $ds == $s0} continue
-            set cr [ramp $cs]; set dr [ramp $ds]
-            foreach kind {setup hold} {
-                set shift [expr {($kind eq "setup" ? 1 : -1) * ($dr - $cr)/2}]
-                set g [dict create halfwidth [expr {0.15e-9 + ($cr + $dr)/4}]]
-                foreach de {rise fall} { dict set g $de [expr {[dict get $res $kind/$s0/$s0 $de] + $shift}] }
-                lappend specs [list $kind/$cs/$ds $kind $cr $dr $g]
+    foreach stage {edge inner} {
+        set specs {}
+        foreach cs $cslews {
+            foreach ds $cslews {
+                if {($cs == $s0 || $ds == $s0) != ($stage eq "edge") || ($cs == $s0 && $ds == $s0)} continue
+                set cr [ramp $cs]; set dr [ramp $ds]
+                foreach kind {setup hold} {
+                    set g [dict create halfwidth [expr {$stage eq "edge" ? 0.1e-9 + ($cr + $dr)/4 : 0.1e-9}]]
+                    foreach de {rise fall} {
+                        set c [dict get $res $kind/$s0/$s0 $de]
+                        if {$stage eq "inner"} {
+                            set c [expr {[dict get $res $kind/$cs/$s0 $de] + [dict get $res $kind/$s0/$ds $de] - $c}]
+                        }
+                        dict set g $de $c
+                    }
+                    lappend specs [list $kind/$cs/$ds $kind $cr $dr $g]
+                }
             }
         }
+        set res [dict merge $res [flop::search $cell $netlist $cornername $specs]]
     }
-    set res [dict merge $res [flop::search $cell $netlist $cornername $specs]]
     set out {}
     foreach kind {setup hold} {
         foreach dir {rise fall} {

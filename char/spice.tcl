@@ -3,14 +3,17 @@
 source [file join [file dirname [info script]] corners.tcl]
 
 namespace eval spice {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable jobs [expr {[info exists ::env(CEDAR_JOBS)] ? $::env(CEDAR_JOBS) : 2}]
     variable seq 0
 }
 
+# The kit's combined models, trimmed to the standard-cell devices by
+# char/models.tcl (a make step).
 proc spice::models {} {
-    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set: point it at the directory holding sky130A" }
-    set f $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-    if {![file exists $f]} { error "no ngspice models at $f" }
+    variable root
+    set f $root/build/models/sky130.lib
+    if {![file exists $f]} { error "no ngspice models at $f (made by: make build/models/sky130.lib)" }
     return $f
 }
 
@@ -46,6 +49,8 @@ proc spice::head {cornername netlist} {
     append out ".lib \"[models]\" [dict get $c section]\n"
     append out ".include \"[file normalize $netlist]\"\n"
     append out ".temp [dict get $c temp]\n"
+    # KLU solves these small matrices 1.5x faster than Sparse 1.3, to the same digits
+    append out ".options klu\n"
     append out ".param vdd=[dict get $c vdd]\n"
     append out "Vvdd vdd 0 [dict get $c vdd]\n"
     return $out
@@ -127,6 +132,119 @@ proc spice::collect {p i} {
     set ::spice::done $i
 }
 proc spice::run {deck} { lindex [runall [list $deck]] 0 }
+
+# Searches ask one question after another of the same circuit: each runs as a
+# task (a coroutine) holding a session, one ngspice that loaded the circuit
+# once and is then driven through a pipe (alter a source, tran, meas). The
+# model library is parsed once per search instead of once per question. At
+# most `jobs` sessions are open at a time.
+namespace eval spice {
+    variable open 0         ;# sessions open
+    variable queue {}       ;# tasks waiting for a session
+    variable tasks          ;# task -> result or error, while `parallel` runs
+}
+
+# Run scripts (each a lambda taking no arguments) as concurrent tasks; return
+# their results in order. The first error is raised once all tasks ended.
+proc spice::parallel {lambdas} {
+    variable tasks
+    variable seq
+    set names {}
+    foreach l $lambdas {
+        set t ::spice::task[incr seq]
+        lappend names $t
+        set tasks($t) running
+        coroutine $t spice::taskbody $t $l
+    }
+    while {[llength [lmap t $names {expr {$tasks($t) eq "running" ? $t : [continue]}}]]} {
+        vwait ::spice::tasks
+    }
+    set out {}
+    set err ""
+    foreach t $names {
+        lassign $tasks($t) status value
+        unset tasks($t)
+        if {$status eq "error" && $err eq ""} { set err $value }
+        lappend out $value
+    }
+    if {$err ne ""} { error $err }
+    return $out
+}
+proc spice::taskbody {t l} {
+    set status [catch {apply $l} value]
+    set ::spice::tasks($t) [list [expr {$status == 1 ? "error" : "ok"}] $value]
+}
+
+# Open a session on a circuit (deck text without analysis or .end); waits for
+# a free slot.
+proc spice::session {circuit} {
+    variable open; variable queue; variable jobs; variable seq
+    while {$open >= $jobs} {
+        lappend queue [info coroutine]
+        yield
+    }
+    incr open
+    set dir [workdir]
+    set f [file join $dir "circ[pid]_[incr seq].sp"]
+    set h [open $f w]; puts $h "$circuit\n.end"; close $h
+    set cmd "cd [list $dir] && OMP_NUM_THREADS=1 exec ngspice -p"
+    set p [open |[list sh -c $cmd 2>@1] r+]
+    fconfigure $p -blocking 0 -buffering line
+    variable sess
+    set sess($p) [dict create file $f coro "" out "" n 0]
+    fileevent $p readable [list spice::sessread $p]
+    ask $p "source [file tail $f]"
+    return $p
+}
+
+# Send commands; return the measurements they printed (name -> value).
+proc spice::ask {p cmds} {
+    variable sess
+    set n [dict get $sess($p) n]
+    dict set sess($p) n [incr n]
+    dict set sess($p) out ""
+    dict set sess($p) coro [info coroutine]
+    puts $p "$cmds\necho @@done$n"
+    set log [yield]
+    if {$log eq "\0eof"} {
+        error "ngspice session ended: [join [lrange [split [dict get $sess($p) out] \n] end-8 end] \n]"
+    }
+    set r {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][\w]*)\s+=\s+([-+0-9.eE]+)} $line - k v]} { dict set r [string tolower $k] $v }
+    }
+    return $r
+}
+proc spice::sessread {p} {
+    variable sess
+    append data [read $p]
+    dict append sess($p) out $data
+    set out [dict get $sess($p) out]
+    set n [dict get $sess($p) n]
+    set coro [dict get $sess($p) coro]
+    if {[eof $p]} {
+        fileevent $p readable {}
+        dict set sess($p) coro ""
+        if {$coro ne ""} { after 0 [list $coro "\0eof"] }
+    } elseif {[regexp -line "^@@done$n\\s*\$" $out]} {
+        dict set sess($p) coro ""
+        if {$coro ne ""} { after 0 [list $coro $out] }
+    }
+}
+proc spice::endsession {p} {
+    variable sess; variable open; variable queue
+    catch { puts $p "quit"; flush $p }
+    fconfigure $p -blocking 1
+    catch {::close $p}
+    file delete [dict get $sess($p) file]
+    unset sess($p)
+    incr open -1
+    if {[llength $queue]} {
+        set queue [lassign $queue next]
+        after 0 $next
+    }
+}
+
 
 # Write a result dict to `out` in one step, so a failed run leaves no half file.
 proc spice::save {out data} {
