@@ -1,12 +1,19 @@
 # Test arrays for a cell: <cell>_taps (between two tapvpwrvgnd_1) and
 # <cell>_array (abutted to itself and to inv_1 and dfxtp_1 on both sides, in a
-# row and a mirrored row sharing the VPWR rail, with taps at the row ends).
+# row and mirrored rows above and below sharing its rails, with taps).
 # Both are checked with Magic's full DRC here and written as GDS for KLayout.
 # Env: CEDAR_CELL, CEDAR_OUT. Prints "drc: <array> <count>" per array.
 set cell $env(CEDAR_CELL)
 set dir $env(CEDAR_OUT)
 set kit sky130_fd_sc_hd
 if {![file exists $dir/$cell.mag]} { puts stderr "arrays: no layout $dir/$cell.mag"; exit 2 }
+# kit cells from the kit's GDS, kept as drawn (the arrays are written back
+# with them unchanged)
+set kitgds $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+if {![file exists $kitgds]} { puts stderr "arrays: no kit GDS $kitgds"; exit 2 }
+gds readonly true
+gds rescale false
+gds read $kitgds
 addpath $dir
 units internal
 snap internal
@@ -66,8 +73,16 @@ place ${cell}_taps [list $tap $cell $tap] 0 0
 set row [list $tap $inv $cell $dff $cell $tap $cell $cell $inv $tap $cell! $dff $cell! $tap]
 load ${cell}_array -silent
 place ${cell}_array $row 0 0
-place ${cell}_array $row $H 1
+# the mirrored rows above (sharing VPWR) and below (sharing VGND) in other
+# orders, so that the cell also faces kit cells and its mirror across a rail
+place ${cell}_array [lreverse $row] $H 1
+place ${cell}_array [concat [lrange $row 5 end] [lrange $row 1 4] $tap] -$H 1
 
+# the GDS holds the cells as they are and nothing of Magic's own making where
+# they meet (its hierarchical fix-ups): what a DEF-to-GDS merge of a block
+# gives, so that KLayout judges the cells' own shapes side by side
+cif *hier write disable
+cif *array write disable
 foreach top [list ${cell}_taps ${cell}_array] {
     check $top
     load $top -silent

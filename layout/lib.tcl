@@ -43,11 +43,12 @@ proc lay::frame {name sites} {
     magic::property LEFclass CORE
     magic::property LEFsite unithd
     magic::property LEFsymmetry "X Y"
-    variable hints [dict create \
-        NSDM [list 0 {*}$::rules::nsdm_y $w] PSDM [list 0 {*}$::rules::psdm_y $w]]
-    dict for {layer r} $hints {
-        lassign $r x1 y1 y2 x2
-        magic::property MASKHINTS_$layer "0 [iu $y1] [iu $x2] [iu $y2]"
+    # mask hints, layer -> rectangles {x1 y1 x2 y2 ...} in um: implants and
+    # HVTP span the cell's width, as hd cells draw them, so that they merge
+    # with the neighbours' on every side
+    variable hints {}
+    foreach {layer ys} [list NSDM $::rules::nsdm_y PSDM $::rules::psdm_y HVTP $::rules::hvtp_y] {
+        dict set hints $layer [list 0 [lindex $ys 0] $w [lindex $ys 1]]
     }
     set r [expr {$::rules::rail_w / 2}]
     set l [expr {$::rules::lirail_w / 2}]
@@ -85,13 +86,15 @@ proc lay::name {net layer x y} {
     magic::label $net FreeSans 0.1um 0 0 0 c $layer
 }
 
-# Device type per kind: n = nfet_01v8, p = pfet_01v8_hvt, ps = pfet_01v8.
+# Device type per kind: n = nfet_01v8, p = pfet_01v8_hvt. No pfet_01v8: its
+# gate would need a cut in the cell's HVTP band, and such a cut meets the cut
+# of a mirrored neighbour across the VPWR rail closer than hvtp.2 allows at
+# some placements (see the cedar_pdff_1 CDL).
 proc lay::fettype {kind} {
     switch -- $kind {
         n  { return scnfet }
         p  { return scpfethvt }
-        ps { return scpfet }
-        default { error "lay: unknown device kind '$kind'" }
+        default { error "lay: unknown device kind '$kind' (n or p)" }
     }
 }
 proc lay::difftype {kind} { expr {$kind eq "n" ? "ndiff" : "pdiff"} }
@@ -130,7 +133,7 @@ proc lay::sd {kind xl xr wl wr} {
 
 # A diffusion chain: one island of gates and source/drain nodes in a row.
 # spec is a list of elements, left to right:
-#   {g NAME W L ?XL? ?KIND?}  gate (KIND overrides the row's, e.g. ps); XL pins
+#   {g NAME W L ?XL? ?KIND?}  gate (KIND overrides the row's); XL pins
 #                             its left edge, which may only be to the right of
 #                             the closest legal place
 #   {c NET ?X? ?ALIGN? ?N?}   contacted node, optionally at centre X, with its
@@ -309,10 +312,8 @@ proc lay::savehints {mag} {
     variable hints
     set f [open $mag]; set txt [read $f]; close $f
     set div [expr {[regexp -line {^magscale 1 2$} $txt] ? 1 : 2}]
-    dict for {layer r} $hints {
-        lassign $r x1 y1 y2 x2
-        set v {}
-        foreach u [list $x1 $y1 $x2 $y2] { lappend v [expr {[iu $u] / $div}] }
+    dict for {layer rects} $hints {
+        set v [lmap u $rects {expr {[iu $u] / $div}}]
         set n [regsub -line "^string MASKHINTS_$layer.*\$" $txt "string MASKHINTS_$layer [join $v]" txt]
         if {$n != 1} { error "lay: $mag has no MASKHINTS_$layer line to fill" }
     }
@@ -322,6 +323,8 @@ proc lay::savehints {mag} {
 # Write the cell: .mag into dir, GDS beside it.
 proc lay::finish {dir} {
     variable cell
+    variable hints
+    dict for {layer rects} $hints { magic::property MASKHINTS_$layer [lmap u $rects {iu $u}] }
     magic::select top cell
     magic::box values 0 0 [iu $lay::width] [iu $::rules::row_h]
     set here [pwd]

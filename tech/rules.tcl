@@ -22,6 +22,8 @@ namespace eval rules {
     # with a neighbour's at the shared edge [nsdm.1/.2, psdm.1/.2]
     variable nsdm_y    {-0.19 1.015}
     variable psdm_y    {1.355 2.91}
+    # HVTP likewise, over the p row to the cell's top edge
+    variable hvtp_y    {1.25 2.72}
 
     variable diff_w    0.15    ;# [diff/tap.1]
     variable diff_sp   0.27    ;# [diff/tap.3]

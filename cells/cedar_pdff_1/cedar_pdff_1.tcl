@@ -14,11 +14,11 @@ proc draw::cedar_pdff_1 {} {
         {c W} {g N2 0.42 1.0} {t VGND} {g N1 0.42 0.5} {c Z}
     }
     lay::chain p 0.135 {
-        {c W} {g P2 1.0 0.15 {} ps} {c CLK}
+        {c W} {g P2 1.0 0.15} {c CLK}
     }
     lay::chain p 2.175 {
         {c Z} {g P1 0.42 0.15 2.435} {t VPWR} {g NP2 0.42 0.15 2.955} {c PB}
-        {g NP1 0.42 0.15 3.375} {t VPWR {} mid 1} {g IP 0.84 0.15 3.85 ps} {c P 4.265}
+        {g NP1 0.42 0.15 3.375} {t VPWR {} mid 1} {g IP 0.84 0.15 3.85} {c P 4.265}
     }
     lay::chain n 2.695 {
         {c PB} {g NN1 0.64 0.15 2.955} {s} {g NN2 0.64 0.15 3.375} {t VGND {} lo 1}
