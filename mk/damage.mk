@@ -13,7 +13,7 @@ $(B)/damage/$(2)/$(1)/$(1).lvs.spice: $(B)/damage/$(2)/$(1)/$(1).gds flow/extrac
 $(B)/damage/$(2)/$(1)/$(1).pex.spice: $(B)/damage/$(2)/$(1)/$(1).gds flow/extract.tcl
 	CEDAR_CELL=$(1) CEDAR_OUT=$$(@D) CEDAR_MODE=pex $(MAGIC) flow/extract.tcl > $$(@D)/extract_pex.log 2>&1
 
-$(B)/damage/$(2)/$(1)/lvs.rpt: $(B)/damage/$(2)/$(1)/$(1).lvs.spice cells/$(1)/$(1).cdl flow/lvs.tcl
+$(B)/damage/$(2)/$(1)/lvs.rpt: $(B)/damage/$(2)/$(1)/$(1).lvs.spice cells/$(1)/$(1).cdl flow/lvs.tcl flow/lvsjson.tcl
 	tclsh flow/lvs.tcl $$< cells/$(1)/$(1).cdl $(1) $$(@D) > $$@ || true
 
 $(B)/damage/$(2)/$(1)/capture.rpt: $(B)/damage/$(2)/$(1)/$(1).pex.spice cells/$(1)/$(1).v char/capture.tcl
