@@ -24,48 +24,48 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 
 | | cedar_pdff_1 | dfxtp_1 | ratio |
 |---|---:|---:|---:|
-| Tcq, worst of Q rise/fall (ps) | 334 | 330 | 1.01 |
-| setup, worst of D rise/fall (ps) | -125 | 119 | - |
-| hold, worst of D rise/fall (ps) | 433 | -38 | - |
-| Tsu + Tcq, worst data edge (ps) | 186 | 431 | 0.43 |
-| Dmin = Th - Tcq (ps) | 122 | -350 | - |
-| energy/cycle, D toggling (fJ) | 134.5 | 79.8 | 1.69 |
-| energy/cycle, D idle (fJ) | 117.5 | 35.5 | 3.31 |
-| leakage, mean of 4 states (nW) | 0.42 | 0.07 | 5.68 |
+| Tcq, worst of Q rise/fall (ps) | 356 | 330 | 1.08 |
+| setup, worst of D rise/fall (ps) | -133 | 119 | - |
+| hold, worst of D rise/fall (ps) | 471 | -38 | - |
+| Tsu + Tcq, worst data edge (ps) | 191 | 431 | 0.44 |
+| Dmin = Th - Tcq (ps) | 148 | -350 | - |
+| energy/cycle, D toggling (fJ) | 142.2 | 79.8 | 1.78 |
+| energy/cycle, D idle (fJ) | 125.0 | 35.5 | 3.53 |
+| leakage, mean of 4 states (nW) | 0.05 | 0.07 | 0.68 |
 | area (um2) | 21.27 | 20.02 | 1.06 |
 
 ## ss_100C_1v60
 
 | | cedar_pdff_1 | dfxtp_1 | ratio |
 |---|---:|---:|---:|
-| Tcq, worst of Q rise/fall (ps) | 516 | 527 | 0.98 |
-| setup, worst of D rise/fall (ps) | -192 | 220 | - |
-| hold, worst of D rise/fall (ps) | 665 | -63 | - |
-| Tsu + Tcq, worst data edge (ps) | 311 | 724 | 0.43 |
-| Dmin = Th - Tcq (ps) | 163 | -568 | - |
-| energy/cycle, D toggling (fJ) | 104.2 | 62.7 | 1.66 |
-| energy/cycle, D idle (fJ) | 90.0 | 28.0 | 3.21 |
-| leakage, mean of 4 states (nW) | 2.29 | 0.09 | 25.18 |
+| Tcq, worst of Q rise/fall (ps) | 557 | 527 | 1.06 |
+| setup, worst of D rise/fall (ps) | -212 | 220 | - |
+| hold, worst of D rise/fall (ps) | 718 | -64 | - |
+| Tsu + Tcq, worst data edge (ps) | 312 | 724 | 0.43 |
+| Dmin = Th - Tcq (ps) | 194 | -568 | - |
+| energy/cycle, D toggling (fJ) | 110.0 | 62.7 | 1.75 |
+| energy/cycle, D idle (fJ) | 95.3 | 28.0 | 3.4 |
+| leakage, mean of 4 states (nW) | 0.07 | 0.09 | 0.74 |
 | area (um2) | 21.27 | 20.02 | 1.06 |
 
 ## ff_n40C_1v95
 
 | | cedar_pdff_1 | dfxtp_1 | ratio |
 |---|---:|---:|---:|
-| Tcq, worst of Q rise/fall (ps) | 249 | 239 | 1.04 |
-| setup, worst of D rise/fall (ps) | -87 | 83 | - |
-| hold, worst of D rise/fall (ps) | 333 | -24 | - |
-| Tsu + Tcq, worst data edge (ps) | 134 | 307 | 0.44 |
-| Dmin = Th - Tcq (ps) | 123 | -248 | - |
-| energy/cycle, D toggling (fJ) | 166.3 | 93.6 | 1.78 |
-| energy/cycle, D idle (fJ) | 148.9 | 41.4 | 3.6 |
-| leakage, mean of 4 states (nW) | 0.14 | 0.11 | 1.25 |
+| Tcq, worst of Q rise/fall (ps) | 263 | 240 | 1.1 |
+| setup, worst of D rise/fall (ps) | -87 | 84 | - |
+| hold, worst of D rise/fall (ps) | 393 | -23 | - |
+| Tsu + Tcq, worst data edge (ps) | 136 | 309 | 0.44 |
+| Dmin = Th - Tcq (ps) | 174 | -247 | - |
+| energy/cycle, D toggling (fJ) | 184.0 | 93.6 | 1.96 |
+| energy/cycle, D idle (fJ) | 167.3 | 41.4 | 4.04 |
+| leakage, mean of 4 states (nW) | 0.06 | 0.11 | 0.56 |
 | area (um2) | 21.27 | 20.02 | 1.06 |
 
 ## Targets
 
-- Tsu+Tcq at tt_025C_1v80: 0.43 x dfxtp_1's (target <= 0.60): met
+- Tsu+Tcq at tt_025C_1v80: 0.44 x dfxtp_1's (target <= 0.60): met
 - Tsu+Tcq at ss_100C_1v60: 0.43 x dfxtp_1's (target <= 0.60): met
 - area: 21.27 um2, 1.06 x dfxtp_1's (target <= 1): **missed**
-- energy per cycle with D idle at tt: 3.31 x dfxtp_1's (target <= 1): **missed**
-- setup time at tt: -125 ps, negative
+- energy per cycle with D idle at tt: 3.53 x dfxtp_1's (target <= 1): **missed**
+- setup time at tt: -133 ps, negative
