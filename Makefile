@@ -5,7 +5,6 @@
 SHELL   := /bin/bash
 CELLS   := $(sort $(notdir $(wildcard cells/cedar_*)))
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
-KIT     := dfxtp_1
 B       := build
 MAGIC   := flow/magic.sh
 JOBS    ?= $(shell nproc)
@@ -13,10 +12,12 @@ export CEDAR_JOBS ?= $(JOBS)
 
 LAYOUT_SRC := layout/lib.tcl tech/rules.tcl flow/build.tcl
 MODELS     := $(B)/models/sky130.lib
-CHAR_SRC   := $(MODELS) char/spice.tcl char/flop.tcl char/corners.tcl char/measure.tcl cells/library.tcl
+CHAR_SRC   := $(MODELS) char/spice.tcl char/flop.tcl char/corners.tcl cells/library.tcl
 
 .PHONY: all layout drc lvs pex sim measure views damage test clean check-env
 .DELETE_ON_ERROR:
+# keep what the views are made from (characterisations, reports) in build/
+.SECONDARY:
 
 # `make drc CELL=cedar_pdff_1` works on one cell
 ifdef CELL
@@ -26,6 +27,14 @@ ifdef CELL
   CELLS := $(CELL)
 endif
 SIM_CORNERS := tt_025C_1v80 ss_100C_1v60
+
+# each cell's kit reference (cells/library.tcl), measured beside it
+REFS := $(shell tclsh flow/refs.tcl $(CELLS))
+ifneq ($(.SHELLSTATUS),0)
+  $(error cells/library.tcl has no entry for a cell in cells/)
+endif
+ref_of = $(patsubst $(1):%,%,$(filter $(1):%,$(REFS)))
+KIT    := $(sort $(foreach p,$(REFS),$(lastword $(subst :, ,$(p)))))
 
 # Fragments in mk/ add views (VIEWS), targets the checks read (TEST_TARGETS)
 # and their own rules.
@@ -71,8 +80,8 @@ $(B)/$(1)/lvs.rpt: $(B)/$(1)/$(1).lvs.spice cells/$(1)/$(1).cdl flow/lvs.tcl flo
 $(B)/$(1)/$(1).pex.spice: $(B)/$(1)/$(1).gds flow/extract.tcl
 	CEDAR_CELL=$(1) CEDAR_OUT=$(B)/$(1) CEDAR_MODE=pex $(MAGIC) flow/extract.tcl > $(B)/$(1)/extract_pex.log 2>&1
 
-$(B)/$(1)/meas_%.tcl: $(B)/$(1)/$(1).pex.spice $(CHAR_SRC)
-	tclsh char/measure.tcl $(1) $$* $$< $(B)/$(1)/$(1).mag $$@
+$(B)/$(1)/meas_%.tcl: $(B)/$(1)/$(1).pex.spice $(B)/$(1)/char_%.tcl char/measure.tcl $(CHAR_SRC)
+	tclsh char/measure.tcl $(1) $$* $$< $(B)/$(1)/$(1).mag $$@ $(B)/$(1)/char_$$*.tcl
 
 cells/$(1)/$(1).v: views/verilog.tcl cells/library.tcl
 	tclsh views/verilog.tcl $(1) $$@
@@ -115,7 +124,7 @@ $(B)/$(1)/$(1).png: $(B)/$(1)/$(1).gds flow/png.py
 	klayout -zz -r flow/png.py -rd gds=$$< -rd cell=$(1) -rd out=$$@
 
 cells/$(1)/$(1).md: $(B)/$(1)/$(1).png $(foreach k,$(CORNERS),$(B)/$(1)/meas_$(k).tcl) \
-		$(foreach k,$(CORNERS),$(B)/kit/$(KIT)/meas_$(k).tcl) char/report.tcl $(B)/$(1)/lvs.rpt $(B)/$(1)/klayout.rpt
+		$(foreach k,$(CORNERS),$(B)/kit/$(call ref_of,$(1))/meas_$(k).tcl) char/report.tcl $(B)/$(1)/lvs.rpt $(B)/$(1)/klayout.rpt
 	tclsh char/report.tcl $(1) $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
@@ -130,7 +139,7 @@ $(B)/kit/$(1)/sky130_fd_sc_hd__$(1).mag: flow/kit.tcl | check-env
 $(B)/kit/$(1)/sky130_fd_sc_hd__$(1).pex.spice: $(B)/kit/$(1)/sky130_fd_sc_hd__$(1).mag flow/extract.tcl
 	CEDAR_CELL=sky130_fd_sc_hd__$(1) CEDAR_OUT=$(B)/kit/$(1) CEDAR_MODE=pex $(MAGIC) flow/extract.tcl > $(B)/kit/$(1)/extract_pex.log 2>&1
 
-$(B)/kit/$(1)/meas_%.tcl: $(B)/kit/$(1)/sky130_fd_sc_hd__$(1).pex.spice $(CHAR_SRC)
+$(B)/kit/$(1)/meas_%.tcl: $(B)/kit/$(1)/sky130_fd_sc_hd__$(1).pex.spice char/measure.tcl $(CHAR_SRC)
 	tclsh char/measure.tcl sky130_fd_sc_hd__$(1) $$* $$< $(B)/kit/$(1)/sky130_fd_sc_hd__$(1).mag $$@
 endef
 $(foreach k,$(KIT),$(eval $(call KIT_RULES,$(k))))

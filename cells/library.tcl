@@ -1,7 +1,8 @@
 # What each cedar cell is: its kind, pins and the kit cell it is measured
 # against. Views (Liberty, Verilog, datasheet) and benches read this table;
 # a cell's topology lives in its CDL and its drawing in its Tcl proc.
-#   kind  ff: edge-triggered flop  (clock, edge, data, output)
+#   kind  ff: edge-triggered flop  (clock, edge, data, output; reset or set:
+#         an active-low asynchronous clear or preset pin)
 #   ref     the sky130_fd_sc_hd cell it replaces, measured beside it
 #   maxcap  largest load on the output (pF) the cell is characterised and
 #           guaranteed for (tests/checks capture at it)
@@ -10,10 +11,35 @@ set ::library {
         kind ff clock CLK edge rise data D output Q ref dfxtp_1 maxcap 0.05
         title "explicit-pulsed D flip-flop, rising edge, drive 1"
     }
+    cedar_pdff_2 {
+        kind ff clock CLK edge rise data D output Q ref dfxtp_2 maxcap 0.14
+        title "explicit-pulsed D flip-flop, rising edge, drive 2"
+    }
+    cedar_pdff_4 {
+        kind ff clock CLK edge rise data D output Q ref dfxtp_4 maxcap 0.26
+        title "explicit-pulsed D flip-flop, rising edge, drive 4"
+    }
+    cedar_pdffr_1 {
+        kind ff clock CLK edge rise data D output Q reset RESET_B ref dfrtp_1 maxcap 0.05
+        title "explicit-pulsed D flip-flop, rising edge, asynchronous active-low reset, drive 1"
+    }
+    cedar_pdffs_1 {
+        kind ff clock CLK edge rise data D output Q set SET_B ref dfstp_1 maxcap 0.05
+        title "explicit-pulsed D flip-flop, rising edge, asynchronous active-low set, drive 1"
+    }
+    cedar_pdffn_1 {
+        kind ff clock CLK_N edge fall data D output Q ref dfrtn_1 maxcap 0.05
+        title "explicit-pulsed D flip-flop, falling edge, drive 1"
+    }
 }
 # The kit cells measured as references use the same description.
 set ::kitcells {
     dfxtp_1 { kind ff clock CLK edge rise data D output Q maxcap 0.16 }
+    dfxtp_2 { kind ff clock CLK edge rise data D output Q maxcap 0.30 }
+    dfxtp_4 { kind ff clock CLK edge rise data D output Q maxcap 0.55 }
+    dfrtp_1 { kind ff clock CLK edge rise data D output Q reset RESET_B maxcap 0.17 }
+    dfstp_1 { kind ff clock CLK edge rise data D output Q set SET_B maxcap 0.17 }
+    dfrtn_1 { kind ff clock CLK_N edge fall data D output Q reset RESET_B maxcap 0.17 }
 }
 proc cellinfo {cell} {
     if {[dict exists $::library $cell]} { return [dict get $::library $cell] }

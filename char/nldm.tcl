@@ -13,10 +13,10 @@ namespace eval nldm {
     # below the kit's 0.16 pF: their keeper reads Q (see the CDL)
     variable slews  {0.01 0.05 0.2 0.6 1.5}
     variable loads  {}
-    variable cslews {0.01 0.5 1.5}
+    # the first constraint transition is the comparison bench's (60 ps 10-90%),
+    # so that its searches give the datasheet's constraints too
+    variable cslews {0.045 0.5 1.5}
 }
-# the tables' constraints to 5 ps (the comparison bench searches to 2 ps)
-set flop::resolution 5e-12
 # 0-100% ramp of a 20-80% transition given in ns
 proc nldm::ramp {t} { expr {$t * 1e-9 / 0.6} }
 # five loads from 0.5 fF to the cell's max_capacitance, geometric
@@ -44,9 +44,7 @@ proc nldm::arcs {cell netlist cornername} {
         set d [spice::head $cornername $netlist]
         set j 0
         foreach L [concat $loads idle] {
-            set conn [dict create VPWR vdd$j VGND 0 VPB vdd$j VNB 0 \
-                [dict get $info clock] clk$j [dict get $info data] [expr {$L eq "idle" ? "didle" : "d"}] \
-                [dict get $info output] q$j]
+            set conn [flop::conn $info {} vdd$j clk$j [expr {$L eq "idle" ? "didle" : "d"}] q$j]
             append d "Vvdd$j vdd$j 0 $v\n" [spice::inst dut$j $netlist $cell $conn] \n
             if {$L ne "idle"} { append d "Cl$j q$j 0 ${L}p\n" }
             append d [string map [list "Vclk clk" "Vclk$j clk$j"] [flop::clock $info $cornername $n $r $P]] \n
@@ -58,14 +56,15 @@ proc nldm::arcs {cell netlist cornername} {
         append d [flop::data $cornername 0 [lrange $ch 2 end] $rd] \n "Vdi didle 0 0\n"
         append d ".control\nrun\n"
         # edge 0 settles the cell; edge 1 makes Q rise, edge 2 makes it fall
+        set ce [expr {[dict get $info edge] eq "rise" ? "RISE" : "FALL"}]
         foreach k {1 2} dir {rise fall} {
             set e [expr {$flop::t0 + $k*$P}]
             set td [expr {$e - $P/4}]
             set w1 [expr {$e - $P/4}]; set w2 [expr {$e + $P/4}]; set w3 [expr {$e + 3*$P/4}]
             for {set i 0} {$i <= [llength $loads]} {incr i} {
                 if {$i < [llength $loads]} {
-                    append d [format "meas tran d_%s_%d TRIG v(clk%d) VAL=%g RISE=1 TD=%.5e TARG v(q%d) VAL=%g %s=1 TD=%.5e\n" \
-                        $dir $i $i [expr {$v/2}] $td $i [expr {$v/2}] [string toupper $dir] $td]
+                    append d [format "meas tran d_%s_%d TRIG v(clk%d) VAL=%g %s=1 TD=%.5e TARG v(q%d) VAL=%g %s=1 TD=%.5e\n" \
+                        $dir $i $i [expr {$v/2}] $ce $td $i [expr {$v/2}] [string toupper $dir] $td]
                     set a [expr {$dir eq "rise" ? 0.2 : 0.8}]; set b [expr {$dir eq "rise" ? 0.8 : 0.2}]
                     append d [format "meas tran t_%s_%d TRIG v(q%d) VAL=%g %s=1 TD=%.5e TARG v(q%d) VAL=%g %s=1 TD=%.5e\n" \
                         $dir $i $i [expr {$a*$v}] [string toupper $dir] $td $i [expr {$b*$v}] [string toupper $dir] $td]
@@ -84,16 +83,18 @@ proc nldm::arcs {cell netlist cornername} {
     }
     set out {}
     set idle [llength $loads]
+    # the clock pin's edges: the active one and the one half a cycle later
+    set pe [expr {[dict get $info edge] eq "rise" ? {rise fall} : {fall rise}}]
     foreach res [spice::runall $decks] s $slews {
         foreach key [list qc_rise qcf_rise] { if {![dict exists $res $key]} { error "$cell $cornername: slew $s: no $key" } }
-        # clock pin: charge drawn while it rises, returned while it falls
-        set crise [expr {-[dict get $res qc_rise] / $v}]
-        set cfall [expr {[dict get $res qcf_rise] / $v}]
-        dict lappend out clk_cap_rise $crise
-        dict lappend out clk_cap_fall $cfall
-        # clock pin internal energy with D idle, less the pin's own charging
-        dict lappend out clk_power_rise [expr {([dict get $res e_rise_$idle] - $crise*$v*$v/2)*1e12}]
-        dict lappend out clk_power_fall [expr {([dict get $res ef_rise_$idle] + $cfall*$v*$v/2)*1e12}]
+        # clock pin: charge drawn while it rises, returned while it falls;
+        # internal energy with D idle, less the pin's own charging (the source
+        # gives C V^2 as it rises, of which C V^2 / 2 charges the pin)
+        foreach q [list qc_rise qcf_rise] e [list e_rise_$idle ef_rise_$idle] dir $pe {
+            set c [expr {abs([dict get $res $q]) / $v}]
+            dict lappend out clk_cap_$dir $c
+            dict lappend out clk_power_$dir [expr {([dict get $res $e] + ($dir eq "rise" ? -1 : 1)*$c*$v*$v/2)*1e12}]
+        }
         foreach dir {rise fall} {
             set dl {}; set tl {}; set pl {}
             set i 0
@@ -131,8 +132,7 @@ proc nldm::dpin {cell netlist cornername} {
     set j 0
     foreach s $slews {
         set r [ramp $s]
-        set conn [dict create VPWR vdd$j VGND 0 VPB vdd$j VNB 0 \
-            [dict get $info clock] clk [dict get $info data] d$j [dict get $info output] q$j]
+        set conn [flop::conn $info {} vdd$j clk d$j q$j]
         append d "Vvdd$j vdd$j 0 $v\n" [spice::inst dut$j $netlist $cell $conn] \n
         append d [string map [list "Vd d" "Vd$j d$j"] [flop::data $cornername 0 [list 2e-9 1 [expr {2e-9 + $P/2}] 0] $r]] \n
         incr j
@@ -236,27 +236,28 @@ proc nldm::pwsearch {cell netlist cornername phase r} {
     return $hi
 }
 
-# Setup and hold tables: related (clock) by constrained (data) transition.
-# The fastest pair is searched over the whole cycle; the first row and column
-# start from it, and the other entries from the sum of their row's and
-# column's changes from it (constraints vary about additively with the two
-# transitions). A search whose boundary lies outside its window widens it.
+# Constraint tables, related (clock) by constrained (data, or asynchronous
+# pin) transition: setup and hold, and recovery and removal for a cell with an
+# asynchronous reset or set. The fastest pair is searched over the whole
+# cycle; the first row and column start from it, and the other entries from
+# the sum of their row's and column's changes from it (constraints vary about
+# additively with the two transitions). A search whose boundary lies outside
+# its window widens it.
 proc nldm::constraints {cell netlist cornername} {
     variable cslews
+    set kinds [flop::kinds $cell]
     set s0 [lindex $cslews 0]
     set r0 [ramp $s0]
-    set specs {}
-    foreach kind {setup hold} { lappend specs [list $kind/$s0/$s0 $kind $r0 $r0] }
-    set res [flop::search $cell $netlist $cornername $specs]
+    set res [flop::search $cell $netlist $cornername [lmap kind $kinds {list $kind/$s0/$s0 $kind $r0 $r0}]]
     foreach stage {edge inner} {
         set specs {}
         foreach cs $cslews {
             foreach ds $cslews {
                 if {($cs == $s0 || $ds == $s0) != ($stage eq "edge") || ($cs == $s0 && $ds == $s0)} continue
                 set cr [ramp $cs]; set dr [ramp $ds]
-                foreach kind {setup hold} {
+                foreach kind $kinds {
                     set g [dict create halfwidth [expr {$stage eq "edge" ? 0.1e-9 + ($cr + $dr)/4 : 0.1e-9}]]
-                    foreach de {rise fall} {
+                    foreach de [edges $kind] {
                         set c [dict get $res $kind/$s0/$s0 $de]
                         if {$stage eq "inner"} {
                             set c [expr {[dict get $res $kind/$cs/$s0 $de] + [dict get $res $kind/$s0/$ds $de] - $c}]
@@ -269,9 +270,10 @@ proc nldm::constraints {cell netlist cornername} {
         }
         set res [dict merge $res [flop::search $cell $netlist $cornername $specs]]
     }
-    set out {}
-    foreach kind {setup hold} {
-        foreach dir {rise fall} {
+    # the fastest pair is the comparison bench's
+    set out [dict create bench [flop::bench $res /$s0/$s0]]
+    foreach kind $kinds {
+        foreach dir [edges $kind] {
             set rows {}
             foreach cs $cslews {
                 set row {}
@@ -281,6 +283,29 @@ proc nldm::constraints {cell netlist cornername} {
             dict set out ${kind}_$dir $rows
         }
     }
+    return $out
+}
+# the constrained pin's edges a kind of constraint is searched for
+proc nldm::edges {kind} { expr {$kind in {setup hold} ? {rise fall} : {rise}} }
+
+# The asynchronous pin: its arc to Q (delay and transition by pin transition
+# and load), its capacitance, and its minimum active pulse width at each
+# constraint transition. Nothing for a cell without one.
+proc nldm::async {cell netlist cornername} {
+    variable slews; variable loads; variable cslews
+    if {![llength [flop::async [cellinfo $cell]]]} { return {} }
+    set decks [lmap s $slews {flop::asyncdeck $cell $netlist $cornername [ramp $s] $loads}]
+    set out {}
+    set caps {}
+    foreach res [spice::runall $decks] s $slews {
+        set r [flop::asyncresult $cell $cornername $res $loads]
+        dict lappend out async_delay [lmap x [dict get $r delay] {expr {$x*1e9}}]
+        dict lappend out async_transition [lmap x [dict get $r transition] {expr {$x*1e9}}]
+        lappend caps [dict get $r cap]
+    }
+    dict set out async_cap [expr {[tcl::mathop::+ {*}$caps] / [llength $caps]}]
+    set pw [spice::parallel [lmap s $cslews {list {} [list flop::asyncpw $cell $netlist $cornername [ramp $s]]}]]
+    dict set out async_mpw [lmap w $pw {expr {$w*1e9}}]
     return $out
 }
 
@@ -294,6 +319,7 @@ if {[info exists argv0] && [file tail $argv0] eq "nldm.tcl"} {
         set r [dict create cell $cell corner $cornername slews $nldm::slews loads $nldm::loads cslews $nldm::cslews]
         set r [dict merge $r [nldm::arcs $cell $netlist $cornername] [nldm::dpin $cell $netlist $cornername] \
                    [nldm::constraints $cell $netlist $cornername] [nldm::pulsewidth $cell $netlist $cornername] \
+                   [nldm::async $cell $netlist $cornername] \
                    [flop::leakage $cell $netlist $cornername]]
         dict set r area [flop::area $mag]
         dict set r seconds [expr {([clock milliseconds] - $t)/1000.0}]

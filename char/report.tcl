@@ -24,8 +24,10 @@ proc figures {m} {
     # Tsu + Tcq per data edge: a rising D gives a rising Q
     set sum [expr {max([dict get $m setup_rise] + [dict get $m tcq_rise], [dict get $m setup_fall] + [dict get $m tcq_fall])}]
     set idle [expr {([dict get $m energy_idle0] + [dict get $m energy_idle1]) / 2}]
-    dict create tcq $tcq setup $su hold $h sum $sum dmin [expr {$h - $tcqmin}] \
-        etog [dict get $m energy_toggle] eidle $idle leak [dict get $m leakage] area [dict get $m area]
+    set f [dict create tcq $tcq setup $su hold $h sum $sum dmin [expr {$h - $tcqmin}] \
+        etog [dict get $m energy_toggle] eidle $idle leak [dict get $m leakage] area [dict get $m area]]
+    foreach k {recovery removal async_delay} { if {[dict exists $m $k]} { dict set f $k [dict get $m $k] } }
+    return $f
 }
 set rows {
     tcq   "Tcq, worst of Q rise/fall (ps)"      1e12 %.0f
@@ -39,10 +41,19 @@ set rows {
     area  "area (um2)"                          1    %.2f
 }
 dict with info {}
+set apin ""
+foreach {k what} {reset "clears Q (Q=0)" set "sets Q (Q=1)"} { if {[info exists $k]} { set apin [set $k]; set awhat $what } }
+if {$apin ne ""} {
+    set rows [linsert $rows 20 \
+        recovery    "recovery, $apin release to the edge (ps)"  1e12 %.0f \
+        removal     "removal, the edge to $apin release (ps)"   1e12 %.0f \
+        async_delay "$apin fall to Q (ps)"                      1e12 %.0f]
+}
 set ev [expr {$edge eq "rise" ? "rising" : "falling"}]
 set md "# $cell\n\n$title.\n\n"
 append md "| pin | direction | function |\n|---|---|---|\n"
 append md "| $clock | input | clock; captures on the $ev edge |\n| $data | input | data |\n"
+if {$apin ne ""} { append md "| $apin | input | asynchronous, active low: $awhat whatever $clock does |\n" }
 append md "| $output | output | $output = $data at the last $ev edge of $clock |\n"
 append md "| VPWR, VGND | supply | met1 rails, 0.48 um, on the row edges |\n| VPB, VNB | bulk | nwell, pwell |\n\n"
 append md "Footprint [format %.2f [expr {[flop::area build/$cell/$cell.mag]/2.72}]] x 2.72 um\n"
@@ -52,7 +63,12 @@ append md "`$cell.lef`, `${cell}__<corner>.lib`, `$cell.v`. Layout: `build/$cell
 append md "Measured beside sky130_fd_sc_hd__$ref in the same run: both extracted by Magic\n"
 append md "with parasitic R and C from their layouts (the kit cell from the kit's GDS), same\n"
 append md "models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load\n"
-append md "5 fF, setup and hold by search to a 10% Tcq push-out.\n"
+append md "5 fF, setup and hold by search to a 10% Tcq push-out[expr {$apin ne "" ? " (recovery likewise; removal: the edge leaves Q as $apin set it)" : ""}].\n"
+foreach k {reset set} {
+    if {[dict exists $::kitcells $ref $k] && ![info exists $k]} {
+        append md "$ref's [dict get $::kitcells $ref $k] is held inactive (high) throughout.\n"
+    }
+}
 set fig {}
 foreach {k sec v t} $::corners {
     set a [figures [load build/$cell/meas_$k.tcl]]
@@ -61,7 +77,8 @@ foreach {k sec v t} $::corners {
     append md "\n## $k\n\n| | $cell | $ref | ratio |\n|---|---:|---:|---:|\n"
     foreach {key label scale fmt} $rows {
         set x [dict get $a $key]; set y [dict get $b $key]
-        set r [expr {$y != 0 && $x*$y > 0 ? [format %.2f [expr {$x/$y}]] : "-"}]
+        # a ratio of constraints, whose sign is their meaning, says nothing
+        set r [expr {$key ni {setup hold dmin recovery removal} && $y != 0 && $x*$y > 0 ? [format %.2f [expr {$x/$y}]] : "-"}]
         append md "| $label | [format $fmt [expr {$x*$scale}]] | [format $fmt [expr {$y*$scale}]] | $r |\n"
     }
 }

@@ -56,6 +56,12 @@ proc spice::head {cornername netlist} {
     return $out
 }
 
+# A time with a SPICE scale suffix (p, n, u) in seconds.
+proc spice::seconds {t} {
+    if {![regexp {^([-+0-9.eE]+)([pnu]?)$} $t - x u]} { error "spice: not a time: $t" }
+    expr {$x * [dict get {"" 1 p 1e-12 n 1e-9 u 1e-6} $u]}
+}
+
 # A PWL source from {t v t v ...} (seconds, volts).
 proc spice::pwl {name node points} {
     set s "V$name $node 0 PWL("

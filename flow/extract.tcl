@@ -41,14 +41,27 @@ set new $cell.$mode.spice.new
 set old $cell.$mode.spice
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 
-# ext2spice writes parasitic R and C in hash order, which changes from run to
-# run; the simulator's last digits follow the element order. Sort them (and
-# number them in that order) so the same layout always gives the same netlist.
+# ext2spice writes parasitic R and C in hash order, with their two nodes either
+# way round and the last printed digit varying (float sums in pointer-hash
+# order), all from run to run; the simulator's last digits follow. Put each
+# element's nodes in order, keep R to four digits and C to 1 aF (dropping those
+# below), sort and number them, so the same layout gives the same netlist here
+# and on another host.
 set lines [split [string trimright [slurp $new] \n] \n]
 set sorted {}; set rc {R {} C {}}
 foreach l $lines {
     set k [string index $l 0]
-    if {$k in {R C} && [regexp {^[RC]\S*\s+(.*)$} $l - rest]} { dict lappend rc $k $rest; continue }
+    if {$k in {R C} && [regexp {^[RC]\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([a-zA-Z]*)$} $l - a b val unit]} {
+        set nodes "[join [lsort [list $a $b]]] "
+        if {$k eq "R"} {
+            dict lappend rc R "$nodes[format %.4g $val]$unit"
+        } elseif {$unit eq "f" && [set v [format %.3f $val]] != 0} {
+            dict lappend rc C "$nodes${v}f"
+        } elseif {$unit ne "f" && $val != 0} {
+            error "extract: capacitance without fF unit: $l"
+        }
+        continue
+    }
     if {[string match -nocase .ends* $l]} {
         foreach k {R C} {
             set i 0

@@ -14,8 +14,10 @@ def load(path):
     return ly
 
 def width(ly, c):
-    # the cell's abutment box: its prBoundary (235/4), else its bounding box
-    li = ly.find_layer(235, 4)
+    # the cell's abutment box: its areaid.standardc (81/4), which hd cells and
+    # cedar cells both carry (the kit has no prBoundary, and a bounding box
+    # holds the nwell's overhang), else its bounding box
+    li = ly.find_layer(81, 4)
     if li is not None:
         r = pya.Region(c.begin_shapes_rec(li))
         if not r.is_empty():

@@ -305,6 +305,163 @@ proc lay::li {args} { path locali $::rules::li_w {*}$args }
 proc lay::m1 {args} { path metal1 0.14 {*}$args }
 proc lay::poly {args} { path poly $::rules::poly_w {*}$args }
 
+# An output stage of parallel fingers for two diffusion chains (n over p),
+# from gate edge x on at the contacted pitch: gates {pname nname ...} of
+# widths wn and wp, their shared contacts alternating between the output net
+# and the rails. Returns {nspec pspec cols x}: the chain elements to append,
+# the columns {x wn wp} (for lay::channelpoly), the next free gate edge.
+proc lay::comb {x names wn wp net} {
+    set n {}; set p {}; set cols {}
+    set k 0
+    foreach {pg ng} $names {
+        lappend n [list g $ng $wn 0.15 $x]
+        lappend p [list g $pg $wp 0.15 $x]
+        lappend cols [list $x $wn $wp]
+        if {$k % 2 == 0} {
+            lappend n [list c $net {} lo 1]
+            lappend p [list c $net {} hi 1]
+        } else {
+            lappend n [list t VGND {} lo 1]
+            lappend p [list t VPWR {} hi 1]
+        }
+        set x [expr {$x + $::rules::poly_w + $::rules::gap_cont}]
+        incr k
+    }
+    list $n $p $cols $x
+}
+
+# Poly joining each column's n gate to its p gate across the channel:
+# cols is a list of {x wn wp} (gate left edge, n and p widths).
+proc lay::channelpoly {cols} {
+    foreach c $cols {
+        lassign $c cx wn wp
+        rect poly $cx [expr {$::rules::yn0 + $wn}] [expr {$cx + $::rules::poly_w}] [expr {$::rules::yp1 - $wp}]
+    }
+}
+
+# The pulse generator's fixed part, as every rising-edge cedar flop draws it:
+# N2/N1 (W, Z) and P2 (W, CLK) at the left edge, P1, the NAND's and the
+# inverter's p devices (P's contact at px), the poly of the NAND and inverter
+# columns (NP2/NN1 at x 2.955, NP1/NN2 at 3.375, IP/IN at 3.85), the CLK pin,
+# and the wiring of W, P2's gate tie, Z, CLK and the inverter's input (PB,
+# from mcons at (2.82, 0.575) and (3.24, 2.2) and its trunk height y 2.2). The
+# cell draws the n chain of the NAND and inverter, whose diffusion goes on
+# into its latch, and carries PB and P on to the latch.
+proc lay::pulsegen {{px 4.265}} {
+    chain n 0.135 {
+        {c W} {g N2 0.42 1.0} {t VGND} {g N1 0.42 0.5} {c Z}
+    }
+    chain p 0.135 {
+        {c W} {g P2 1.0 0.15} {c CLK}
+    }
+    chain p 2.175 [list \
+        {c Z} {g P1 0.42 0.15 2.435} {t VPWR} {g NP2 0.42 0.15 2.955} {c PB} \
+        {g NP1 0.42 0.15 3.375} {t VPWR {} mid 1} {g IP 0.84 0.15 3.85} [list c P $px]]
+    foreach {x1 x2 yn yp} {
+        2.955 3.105 0.875 2.065
+        3.375 3.525 0.875 2.065
+        3.85  4.0   0.875 1.645
+    } { rect poly $x1 $yn $x2 $yp }
+
+    # W: left strap; to N1's gate on met1 over the P2 tie and the Z wire
+    li 0.26 0.38 0.26 2.22
+    pcon 1.915 1.37
+    rect poly 1.665 0.785 2.165 1.3
+    mcon 0.26 1.37 h
+    mcon 1.915 1.37 h
+    m1 0.26 1.37 1.915 1.37
+
+    # P2's gate tied low, straight down over N2 to the VGND rail
+    pcon 0.63 1.16
+    rect poly 0.395 0.995 0.545 1.485
+    rect locali 0.545 0 0.715 1.245
+
+    # Z: strap, N2's gate (pad on its end cap) and NP1/NN2's gate
+    rect locali 2.215 0.38 2.385 2.42
+    pcon 1.25 0.95
+    li 1.25 0.95 2.3 0.95
+    pcon 3.45 1.15
+    li 2.3 1.15 3.45 1.15
+
+    # CLK: P2's drain is the pin; poly carries it to P1 and NP2/NN1
+    rect locali 0.595 1.63 0.775 2.30
+    pcon 1.13 1.9 h
+    li 0.68 1.9 1.13 1.9
+    rect poly 1.13 1.825 3.105 1.975
+    rect poly 2.435 1.825 2.585 2.065
+
+    # PB: the NAND's n drain and p drain to the trunk at y 2.2, which the
+    # inverter's gate joins
+    mcon 2.82 0.575 h
+    mcon 3.24 2.2 h
+    pcon 3.93 1.15
+    mcon 3.93 1.15
+    m1 3.93 1.15 3.93 2.2
+
+    name W  locali 0.26 1.0
+    name Z  locali 2.3 1.0
+    name PB metal1 2.82 1.5
+    name P  locali 4.27 1.0
+    # (a pin takes the paint under it when it is made: after the CLK strap)
+    pin CLK locali 0.595 1.785 0.775 2.295 input signal
+}
+
+# cedar_pdff_1's latch after lay::pulsegen: the n chain of the NAND and the
+# inverter going on into FN, TN2 and TN1, the p chain of FP, TP2 and TP1, then
+# the cell's own devices (ntail, ptail) from the column at x 7.075 on, whose
+# gates X drives (its route ends on a poly contact at (7.15, 1.165)). Draws
+# the PB trunk and P strap out of the generator, the tristate's clocked gates,
+# X, the D pin, and the keeper's gate pad at (5.17, 0.93), to which the cell
+# wires the keeper's input on met1. Returns {n p}, lay::chain's dicts.
+proc lay::pulselatch {ntail ptail} {
+    set n [chain n 2.695 [concat {
+        {c PB} {g NN1 0.64 0.15 2.955} {s} {g NN2 0.64 0.15 3.375} {t VGND {} lo 1}
+        {g IN 0.64 0.15 3.85} {c P 4.265} {g FN 0.42 0.5 4.92} {c X 5.555}
+        {g TN2 0.42 0.15 5.9} {s} {g TN1 0.42 0.15 6.595} {t VGND {} lo}
+    } $ntail]]
+    set p [chain p 4.66 [concat {
+        {c PB} {g FP 0.5 0.5 4.92} {c X 5.555}
+        {g TP2 0.54 0.15 5.9} {s} {g TP1 0.54 0.15 6.595} {t VPWR}
+    } $ptail]]
+    # the keeper's and D's gates through the channel
+    rect poly 4.92 0.655 5.42 1.985
+    rect poly 6.595 0.655 6.745 1.945
+
+    # PB: n drain to p drain, trunk at y 2.2 to IP/IN, FP's source and TP2
+    m1 2.82 0.575 2.82 2.2 5.975 2.2
+    # P: strap from IN/IP to FN's source, met1 at y 1.255 to TN2
+    rect locali 4.185 0.41 4.355 2.38
+    mcon 4.27 1.6
+    m1 4.27 1.6 5.3 1.6 5.3 1.255 5.975 1.255
+
+    # PB at FP's source and TP2's gate
+    mcon 4.785 2.2 h
+    pcon 5.975 1.62 h
+    rect poly 5.9 1.62 6.05 1.945
+    mcon 5.975 1.62
+    m1 5.975 2.2 5.975 1.62
+    # P at TN2's gate
+    pcon 5.975 1.14 h
+    rect poly 5.9 0.785 6.05 1.14
+    mcon 5.975 1.14 h
+
+    # X: strap, then under the channel to the gate of the column at 7.075
+    rect locali 5.47 0.38 5.64 2.42
+    li 5.555 0.8 7.01 0.8 7.01 1.165 7.15 1.165
+    pcon 7.15 1.165
+    name X locali 5.555 1.5
+
+    # the keeper's gate pad
+    pcon 5.17 0.93
+    mcon 5.17 0.93 h
+
+    # D: pin in the channel over TP1/TN1's gate
+    pcon 6.58 1.22
+    rect locali 6.585 1.105 6.755 1.615
+    pin D locali 6.585 1.105 6.755 1.615 input signal
+    list $n $p
+}
+
 # Magic 8.3.629 saves a MASKHINTS_ property set by `property` without its
 # value, so a reloaded cell loses its implants: write the values in ourselves,
 # in the file's own units (lambda unless the header says magscale 1 2).

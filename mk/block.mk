@@ -38,7 +38,7 @@ BD := $(BB)/damage
 BLOCK_SIGNOFF := $(BS)/route_drc.rpt $(BS)/drc.rpt $(BS)/klayout.rpt $(BS)/lvs.rpt \
                  $(foreach k,$(BLOCK_CORNERS),$(BS)/sta_$(k).rpt)
 BLOCK_DAMAGE  := $(BD)/overlap/route_drc.rpt $(BD)/overlap/drc.rpt $(BD)/overlap/klayout.rpt \
-                 $(BD)/netswap/lvs.rpt $(BD)/unconstrained/sta_tt_025C_1v80.rpt
+                 $(BD)/netswap/lvs.rpt $(BD)/unconstrained/sta_tt_025C_1v80.rpt $(BD)/nocell/$(BLOCK_TOP).pwr.v
 TEST_TARGETS  += $(BLOCK_SIGNOFF) $(BLOCK_DAMAGE)
 
 .PHONY: block sweep check-flow
@@ -116,7 +116,7 @@ $(BS)/lvs.rpt: $(BS)/$(BLOCK_TOP).spice $(BS)/$(BLOCK_TOP).pwr.v $(CEDAR_CDL) fl
 
 # sta: $(1) report, $(2) corner, $(3) cedar Liberty files
 define BLOCK_STA
-$(1): $(BB)/runs/$(BLOCK_CI).final $(3) flow/block/sta.tcl
+$(1): $(BB)/runs/$(BLOCK_CI).final $(3) flow/block/sta.tcl cells/library.tcl
 	@mkdir -p $$(@D)
 	BLOCK_CORNER=$(2) BLOCK_LIBS="$(KIT_LIBDIR)/sky130_fd_sc_hd__$(2).lib $(3)" BLOCK_V=$(R)/6_final.v \
 	  BLOCK_SDC=$(R)/6_1_fill.sdc BLOCK_SPEF=$(R)/6_final.spef BLOCK_TOP=$(BLOCK_TOP) BLOCK_CELLS="$(CELLS)" \
@@ -145,13 +145,13 @@ $(BD)/netswap/lvs.rpt: $(BS)/$(BLOCK_TOP).spice $(BD)/netswap/$(BLOCK_TOP).pwr.v
 	tclsh flow/block/lvs.tcl $< $(BD)/netswap/$(BLOCK_TOP).pwr.v $(BLOCK_TOP) $(BD)/netswap/lvs $(CEDAR_CDL) > $@ || true
 	@test -s $@
 
-# cedar's Liberty without its setup and hold arcs: STA at tt
-define BLOCK_UNCONSTRAIN
-$(BD)/unconstrained/$(1)__tt_025C_1v80.lib: cells/$(1)/$(1)__tt_025C_1v80.lib tests/cases/block/unconstrain.tcl
-	tclsh tests/cases/block/unconstrain.tcl $$< $$@
-endef
-$(foreach c,$(CELLS),$(eval $(call BLOCK_UNCONSTRAIN,$(c))))
-$(eval $(call BLOCK_STA,$(BD)/unconstrained/sta_tt_025C_1v80.rpt,tt_025C_1v80,$(foreach c,$(CELLS),$(BD)/unconstrained/$(c)__tt_025C_1v80.lib)))
+# the routed netlist with the first cedar cell's instances made dfxtp_1
+$(BD)/nocell/$(BLOCK_TOP).pwr.v: $(BS)/$(BLOCK_TOP).pwr.v
+	@mkdir -p $(@D)
+	sed 's/^\(\s*\)$(firstword $(CELLS)) /\1sky130_fd_sc_hd__dfxtp_1 /' $< > $@
+
+# cedar's Liberty without its constraint arcs (mk/liberty.mk): STA at tt
+$(eval $(call BLOCK_STA,$(BD)/unconstrained/sta_tt_025C_1v80.rpt,tt_025C_1v80,$(foreach c,$(CELLS),$(B)/damage/unconstrained/$(c)__tt_025C_1v80.lib)))
 
 # ---- control: the same block with dfxtp_1 flops, merged and checked by both
 # DRC decks (not in CI): what the decks say of the kit's cells alone

@@ -24,3 +24,18 @@ $(foreach c,$(CELLS),$(foreach f,no_contact node_cut,$(eval $(call DAMAGE_RULES,
 TEST_TARGETS += $(foreach c,$(CELLS),$(B)/damage/no_contact/$(c)/lvs.rpt \
                   $(B)/damage/node_cut/$(c)/lvs.rpt $(B)/damage/node_cut/$(c)/capture.rpt)
 damage: $(foreach c,$(CELLS),$(B)/damage/no_contact/$(c)/lvs.rpt $(B)/damage/node_cut/$(c)/capture.rpt)
+
+# planted faults on views: a Verilog model cut short must not compile; a LEF
+# with one coordinate changed must differ from the committed copy
+define VIEW_DAMAGE
+$(B)/damage/views/$(1).v: cells/$(1)/$(1).v
+	@mkdir -p $$(@D)
+	grep -v '^endmodule' $$< > $$@
+
+$(B)/damage/views/$(1).lef: cells/$(1)/$(1).lef
+	@mkdir -p $$(@D)
+	sed '0,/^ *RECT /s/RECT \([0-9.]*\)/RECT 1\1/' $$< > $$@
+	@! cmp -s $$< $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call VIEW_DAMAGE,$(c))))
+TEST_TARGETS += $(foreach c,$(CELLS),$(B)/damage/views/$(c).v $(B)/damage/views/$(c).lef)

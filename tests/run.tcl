@@ -60,10 +60,11 @@ proc compiles {v} {
     }
     list 1 ""
 }
-# a committed view equals the one `make` regenerated
-proc current {file} {
+# a committed view equals the one `make` regenerated (or, for its damaged
+# twin, the copy given)
+proc current {file {copy {}}} {
     if {[catch {exec git show HEAD:$file} committed]} { return [list 0 "$file is not committed"] }
-    set now [slurp $file]
+    set now [slurp [expr {$copy eq "" ? $file : $copy}]]
     list [expr {[string trimright $committed] eq [string trimright $now]}] "$file differs from the committed copy (commit the regenerated view)"
 }
 
@@ -89,7 +90,9 @@ foreach cell [dict keys $::library] {
     check "$cell setup negative at tt" 1 setup_negative $b/meas_tt_025C_1v80.tcl
     check "$cell setup negative at tt, applied to $ref" 0 setup_negative build/kit/$ref/meas_tt_025C_1v80.tcl
     check "$cell verilog compiles" 1 compiles cells/$cell/$cell.v
+    check "$cell verilog compiles, endmodule cut" 0 compiles $d/views/$cell.v
     foreach v [list cells/$cell/$cell.v cells/$cell/$cell.md] { check "$v up to date" 1 current $v }
+    check "cells/$cell/$cell.lef up to date, a coordinate changed" 0 current cells/$cell/$cell.lef $d/views/$cell.lef
 }
 # further checks, one file each, using the same `check` and predicates
 foreach f [lsort [glob -nocomplain tests/checks/*.tcl]] { source $f }

@@ -7,7 +7,9 @@ set here [file dirname [info script]]
 source [file join $here .. cells library.tcl]
 source [file join $here .. char corners.tcl]
 
-proc num {x} { format %.10f $x }
+# Six significant digits: past them a figure is the solver's rounding, which
+# would make the committed Liberty differ from a rebuild on another host.
+proc num {x} { format %.10f [format %.6g $x] }
 proc nums {l} { join [lmap x $l {num $x}] ", " }
 proc quoted {row} { return "\"[nums $row]\"" }
 # The rest of a table group after its template name: indexes and values.
@@ -109,9 +111,14 @@ proc cellgroup {cell ch} {
     set on [expr {$rise ? $clock : "!$clock"}]
     set ttype [expr {$rise ? "rising_edge" : "falling_edge"}]
     set cedge [expr {$rise ? "rising" : "falling"}]
-    # the states leakage was measured in: Q and D equal, the clock active or idle
+    # an active-low asynchronous clear (reset) or preset (set) pin
+    set apin ""
+    foreach {k group} {reset clear set preset} { if {[info exists $k]} { set apin [set $k]; set agroup $group } }
+    # the states leakage was measured in: Q and D equal, the clock active or
+    # idle, the asynchronous pin inactive
     set act [expr {$rise ? $clock : "!$clock"}]
     set idl [expr {$rise ? "!$clock" : $clock}]
+    if {$apin ne ""} { append act "&$apin"; append idl "&$apin" }
     set s "    cell (\"$cell\") {\n"
     append s "        area : [num $area];\n"
     append s "        cell_footprint : \"[regsub {_[0-9]+$} $cell {}]\";\n"
@@ -120,7 +127,9 @@ proc cellgroup {cell ch} {
                              q1_active "$act&$data&$output" q1_inactive "$idl&$data&$output"] {
         append s "        leakage_power () {\n            value : [num [expr {[dict get $ch leakage_$key]*1e9}]];\n            when : \"$when\";\n        }\n"
     }
-    append s "        ff (\"IQ\",\"IQ_N\") {\n            clocked_on : \"$on\";\n            next_state : \"$data\";\n        }\n"
+    append s "        ff (\"IQ\",\"IQ_N\") {\n"
+    if {$apin ne ""} { append s "            $agroup : \"!$apin\";\n" }
+    append s "            clocked_on : \"$on\";\n            next_state : \"$data\";\n        }\n"
     append s "        pg_pin (\"VGND\") {\n            pg_type : \"primary_ground\";\n            related_bias_pin : \"VNB\";\n            voltage_name : \"VGND\";\n        }\n"
     append s "        pg_pin (\"VNB\") {\n            pg_type : \"pwell\";\n            physical_connection : \"device_layer\";\n            voltage_name : \"VNB\";\n        }\n"
     append s "        pg_pin (\"VPB\") {\n            pg_type : \"nwell\";\n            physical_connection : \"device_layer\";\n            voltage_name : \"VPB\";\n        }\n"
@@ -131,8 +140,8 @@ proc cellgroup {cell ch} {
     append s "            capacitance : [num [expr {($cr+$cf)/2}]];\n            rise_capacitance : [num $cr];\n            fall_capacitance : [num $cf];\n"
     append s "            max_transition : 1.5000000000;\n            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
     append s "            internal_power () {\n"
-    append s "                rise_power (\"power_inputs_1\"[table {} 16 $slews {} [expr {$rise ? $clk_power_rise : $clk_power_fall}]]"
-    append s "                fall_power (\"power_inputs_1\"[table {} 16 $slews {} [expr {$rise ? $clk_power_fall : $clk_power_rise}]]"
+    append s "                rise_power (\"power_inputs_1\"[table {} 16 $slews {} $clk_power_rise]"
+    append s "                fall_power (\"power_inputs_1\"[table {} 16 $slews {} $clk_power_fall]"
     append s "            }\n"
     append s "            timing () {\n                related_pin : \"$clock\";\n                timing_type : \"min_pulse_width\";\n"
     append s "                rise_constraint (\"constraint_3_0_1\"[table {} 16 $cslews {} [expr {$rise ? $mpw_high : $mpw_low}]]"
@@ -154,6 +163,21 @@ proc cellgroup {cell ch} {
         append s "            }\n"
     }
     append s "        }\n"
+    # asynchronous pin: recovery and removal against the clock, its narrowest pulse
+    if {$apin ne ""} {
+        set ac [expr {$async_cap*1e12}]
+        append s "        pin (\"$apin\") {\n            clock : \"false\";\n            direction : \"input\";\n"
+        append s "            capacitance : [num $ac];\n"
+        append s "            max_transition : 1.5000000000;\n            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
+        foreach kind {recovery removal} {
+            append s "            timing () {\n                related_pin : \"$clock\";\n                timing_type : \"${kind}_$cedge\";\n"
+            append s "                rise_constraint (\"vio_3_3_1\"[table {} 16 $cslews $cslews [dict get $ch ${kind}_rise]]"
+            append s "            }\n"
+        }
+        append s "            timing () {\n                related_pin : \"$apin\";\n                timing_type : \"min_pulse_width\";\n"
+        append s "                fall_constraint (\"constraint_3_0_1\"[table {} 16 $cslews {} $async_mpw]"
+        append s "            }\n        }\n"
+    }
     # output
     append s "        pin (\"$output\") {\n            direction : \"output\";\n            function : \"IQ\";\n"
     append s "            max_capacitance : [num $maxcap];\n            max_transition : 1.5000000000;\n"
@@ -166,7 +190,18 @@ proc cellgroup {cell ch} {
     foreach {grp key} {cell_rise cell_rise cell_fall cell_fall rise_transition transition_rise fall_transition transition_fall} {
         append s "                $grp (\"del_1_5_5\"[table {} 16 $slews $loads [dict get $ch $key]]"
     }
-    append s "            }\n        }\n    }\n"
+    append s "            }\n"
+    if {$apin ne ""} {
+        # a clear makes Q fall as its pin falls, a preset makes it rise
+        set qdir [expr {$agroup eq "clear" ? "fall" : "rise"}]
+        append s "            timing () {\n                related_pin : \"$apin\";\n"
+        append s "                timing_sense : \"[expr {$agroup eq "clear" ? "positive_unate" : "negative_unate"}]\";\n"
+        append s "                timing_type : \"$agroup\";\n"
+        append s "                cell_$qdir (\"del_1_5_5\"[table {} 16 $slews $loads $async_delay]"
+        append s "                ${qdir}_transition (\"del_1_5_5\"[table {} 16 $slews $loads $async_transition]"
+        append s "            }\n"
+    }
+    append s "        }\n    }\n"
     return $s
 }
 

@@ -8,6 +8,7 @@
 #   sta: <corner> setup|hold wns <ns> tns <ns> violations <n> endpoints <n>
 #   sta: <corner> cedar <cell> instances <n> setup|hold worst <ns> at <pin> library <time> ns from <lib>
 # then the worst setup and hold paths into a cedar flop in full.
+source [file join [file dirname [info script]] .. .. cells library.tcl]
 set corner $env(BLOCK_CORNER)
 foreach l $env(BLOCK_LIBS) { read_liberty $l }
 read_verilog $env(BLOCK_V)
@@ -39,10 +40,12 @@ foreach cell $env(BLOCK_CELLS) {
     set lc [get_lib_cells */$cell]
     set from [expr {[llength $lc] ? [get_property [get_property [lindex $lc 0] library] filename] : "nowhere"}]
     if {![llength $insts]} { puts "sta: $corner cedar $cell instances 0"; continue }
-    # its data pins: the inputs that are register data pins
+    # its data pins (cells/library.tcl), not the asynchronous ones, whose
+    # checks are recovery and removal
     set ends {}
+    set dpin [dict get [cellinfo $cell] data]
     foreach p [get_pins -of_objects $insts -filter "direction == input"] {
-        if {[dict exists $datapins [get_full_name $p]]} { lappend ends $p }
+        if {[dict exists $datapins [get_full_name $p]] && [get_name $p] eq $dpin} { lappend ends $p }
     }
     foreach {kind min_max what} {setup max "library setup time" hold min "library hold time"} {
         # (no path when the Liberty has no such check: OpenSTA refuses the pins)

@@ -5,15 +5,40 @@ namespace eval damage {
     # per cell, in um:
     # li_spacing  a li1 edge at exactly the li1 spacing from its neighbour, and
     #             the 0.01 um widening that makes it a violation (DRC)
-    # no_contact  the only diffusion contact of a node (cedar_pdff_1: Z's on the
-    #             n side), turned back into plain diffusion (LVS)
-    # node_cut    a piece of li1 whose removal splits an inner node (cedar_pdff_1:
-    #             the X strap between its p contact and the rest of X) (LVS, simulation)
+    # no_contact  the only diffusion contact of a node (Z's on the n side),
+    #             turned back into plain diffusion (LVS)
+    # node_cut    a piece of li1 whose removal splits an inner node (the X strap
+    #             between its p contact and the rest of X) (LVS, simulation)
     variable faults {
         cedar_pdff_1 {
             li_spacing {locali 4.015 0.985 4.025 1.315}
             no_contact {ndc ndiff 2.215 0.38 2.385 0.55}
             node_cut   {locali 5.47 1.0 5.64 1.3}
+        }
+        cedar_pdff_2 {
+            li_spacing {locali 4.015 0.985 4.025 1.315}
+            no_contact {ndc ndiff 2.215 0.38 2.385 0.55}
+            node_cut   {locali 5.34 1.0 5.51 1.3}
+        }
+        cedar_pdff_4 {
+            li_spacing {locali 4.015 0.985 4.025 1.315}
+            no_contact {ndc ndiff 2.215 0.38 2.385 0.55}
+            node_cut   {locali 4.99 1.0 5.16 1.3}
+        }
+        cedar_pdffr_1 {
+            li_spacing {locali 4.015 0.985 4.025 1.315}
+            no_contact {ndc ndiff 2.215 0.38 2.385 0.55}
+            node_cut   {locali 5.495 1.3 5.665 1.6}
+        }
+        cedar_pdffs_1 {
+            li_spacing {locali 4.015 0.985 4.025 1.315}
+            no_contact {ndc ndiff 2.215 0.38 2.385 0.55}
+            node_cut   {locali 5.47 1.0 5.64 1.3}
+        }
+        cedar_pdffn_1 {
+            li_spacing {locali 6.805 1.0 6.815 1.33}
+            no_contact {ndc ndiff 1.715 0.38 1.885 0.55}
+            node_cut   {locali 5.04 1.0 5.21 1.3}
         }
     }
 }

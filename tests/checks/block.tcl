@@ -53,6 +53,7 @@ proc sta_signed {rpt corner cells} {
 set cells [dict keys $::library]
 set top cedar_block
 check "block: >=200 flops, every cedar cell >=8 times" 1 block_cells $bs/$top.pwr.v $cells 200
+check "block: every cedar cell >=8 times, [lindex $cells 0] made dfxtp_1" 0 block_cells $bd/nocell/$top.pwr.v $cells 200
 check "block: routing DRC" 1 route_drc_clean $bs/route_drc.rpt $top
 check "block: routing DRC, cedar cell moved onto a kit cell" 0 route_drc_clean $bd/overlap/route_drc.rpt $top
 check "block: drc magic merged GDS" 1 drc_clean $bs/drc.rpt $top

@@ -19,10 +19,20 @@ proc sta_negative_setup {rpt} {
 }
 proc lib_negative_setup {lib} {
     set t [slurp $lib]
-    set i [string first "timing_type : \"setup_rising\"" $t]
-    if {$i < 0} { return [list 0 "no setup_rising in $lib"] }
+    if {![regexp -indices {timing_type : "setup_(?:rising|falling)"} $t at]} { return [list 0 "no setup_rising or setup_falling in $lib"] }
+    set i [lindex $at 0]
     set g [string range $t $i [string first "timing ()" $t [expr {$i+1}]]]
-    list [regexp {values\([^)]*-[0-9]} $g] "setup_rising values in $lib"
+    list [regexp {values\([^)]*-[0-9]} $g] "setup values in $lib"
+}
+# the recovery and removal checks of a cell with an asynchronous pin are timed
+proc sta_async {rpt cell} {
+    set t [slurp $rpt]
+    foreach k {recovery removal} {
+        if {![regexp "sta: recovery and removal of $cell\n.*?library $k time.*?slack \\((MET|VIOLATED)\\)" $t]} {
+            return [list 0 "no $k check of $cell in $rpt"]
+        }
+    }
+    list 1 ""
 }
 proc resim_ok {rpt} {
     set t [string trim [slurp $rpt]]
@@ -31,11 +41,26 @@ proc resim_ok {rpt} {
 foreach {k - - -} $::corners {
     set cells [dict keys $::library]
     check "OpenSTA reads cedar__$k and times every cell" 1 sta_clean build/sta/$k.rpt $cells
+    foreach cell $cells {
+        set i [cellinfo $cell]
+        if {[dict exists $i reset] || [dict exists $i set]} { check "OpenSTA times $cell's recovery and removal at $k" 1 sta_async build/sta/$k.rpt $cell }
+    }
     foreach cell $cells { check "cells/$cell/${cell}__$k.lib up to date" 1 current cells/$cell/${cell}__$k.lib }
 }
 foreach cell [dict keys $::library] {
-    check "$cell tt Liberty has a negative setup_rising" 1 lib_negative_setup cells/$cell/${cell}__tt_025C_1v80.lib
+    check "$cell tt Liberty has a negative setup" 1 lib_negative_setup cells/$cell/${cell}__tt_025C_1v80.lib
     check "$cell arc re-simulated within 10% of the tt table" 1 resim_ok build/$cell/resim_tt_025C_1v80.rpt
     check "$cell arc re-simulation with the Liberty delays halved" 0 resim_ok build/damage/lib_halved/$cell/resim.rpt
 }
 check "OpenSTA setup check at tt uses a negative setup time" 1 sta_negative_setup build/sta/tt_025C_1v80.rpt
+# the same checks on the Liberty without its constraint arcs
+set cells [dict keys $::library]
+check "OpenSTA times every cell, constraint arcs removed" 0 sta_clean build/damage/sta/tt_025C_1v80.rpt $cells
+check "OpenSTA setup check at tt, constraint arcs removed" 0 sta_negative_setup build/damage/sta/tt_025C_1v80.rpt
+foreach cell $cells {
+    check "$cell tt Liberty has a negative setup, constraint arcs removed" 0 lib_negative_setup build/damage/unconstrained/${cell}__tt_025C_1v80.lib
+    set i [cellinfo $cell]
+    if {[dict exists $i reset] || [dict exists $i set]} {
+        check "OpenSTA times $cell's recovery and removal, constraint arcs removed" 0 sta_async build/damage/sta/tt_025C_1v80.rpt $cell
+    }
+}

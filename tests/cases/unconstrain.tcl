@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# Planted STA fault: a copy of a Liberty file without its setup and hold arcs
-# (every timing group of type setup_* or hold_*), so a flop read from it is no
-# longer checked. usage: tclsh unconstrain.tcl <in.lib> <out.lib>
+# Planted STA fault: a copy of a Liberty file without its constraint arcs
+# (every timing group of type setup_*, hold_*, recovery_* or removal_*), so a
+# flop read from it is no longer checked. usage: tclsh unconstrain.tcl <in.lib> <out.lib>
 lassign $argv in out
 set f [open $in]; set t [read $f]; close $f
 set n 0
@@ -15,7 +15,7 @@ while {[regexp -indices -start $at {timing\s*\(\s*\)\s*\{} $t m]} {
         incr i
     }
     set group [string range $t $a [expr {$i - 1}]]
-    if {[regexp {timing_type\s*:\s*"?(setup|hold)_} $group]} {
+    if {[regexp {timing_type\s*:\s*"?(setup|hold|recovery|removal)_} $group]} {
         set t [string replace $t $a [expr {$i - 1}] ""]
         incr n
         set at $a
@@ -23,7 +23,7 @@ while {[regexp -indices -start $at {timing\s*\(\s*\)\s*\{} $t m]} {
         set at $i
     }
 }
-if {!$n} { puts stderr "unconstrain: no setup or hold arc in $in"; exit 1 }
+if {!$n} { puts stderr "unconstrain: no constraint arc in $in"; exit 1 }
 file mkdir [file dirname $out]
 set f [open $out w]; puts -nonewline $f $t; close $f
-puts "unconstrain: removed $n setup/hold arcs, wrote $out"
+puts "unconstrain: removed $n constraint arcs, wrote $out"
