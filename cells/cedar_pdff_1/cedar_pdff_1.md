@@ -24,11 +24,11 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 
 | | cedar_pdff_1 | dfxtp_1 | ratio |
 |---|---:|---:|---:|
-| Tcq, worst of Q rise/fall (ps) | 356 | 330 | 1.08 |
-| setup, worst of D rise/fall (ps) | -133 | 119 | - |
-| hold, worst of D rise/fall (ps) | 471 | -38 | - |
-| Tsu + Tcq, worst data edge (ps) | 191 | 431 | 0.44 |
-| Dmin = Th - Tcq (ps) | 148 | -350 | - |
+| Tcq, worst of Q rise/fall (ps) | 356 | 331 | 1.08 |
+| setup, worst of D rise/fall (ps) | -131 | 118 | - |
+| hold, worst of D rise/fall (ps) | 474 | -37 | - |
+| Tsu + Tcq, worst data edge (ps) | 192 | 432 | 0.45 |
+| Dmin = Th - Tcq (ps) | 151 | -350 | - |
 | energy/cycle, D toggling (fJ) | 142.2 | 79.8 | 1.78 |
 | energy/cycle, D idle (fJ) | 125.0 | 35.5 | 3.53 |
 | leakage, mean of 4 states (nW) | 0.05 | 0.07 | 0.68 |
@@ -40,9 +40,9 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 |---|---:|---:|---:|
 | Tcq, worst of Q rise/fall (ps) | 557 | 527 | 1.06 |
 | setup, worst of D rise/fall (ps) | -212 | 220 | - |
-| hold, worst of D rise/fall (ps) | 718 | -64 | - |
-| Tsu + Tcq, worst data edge (ps) | 312 | 724 | 0.43 |
-| Dmin = Th - Tcq (ps) | 194 | -568 | - |
+| hold, worst of D rise/fall (ps) | 720 | -62 | - |
+| Tsu + Tcq, worst data edge (ps) | 311 | 724 | 0.43 |
+| Dmin = Th - Tcq (ps) | 197 | -566 | - |
 | energy/cycle, D toggling (fJ) | 110.0 | 62.7 | 1.75 |
 | energy/cycle, D idle (fJ) | 95.3 | 28.0 | 3.4 |
 | leakage, mean of 4 states (nW) | 0.07 | 0.09 | 0.74 |
@@ -52,20 +52,20 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 
 | | cedar_pdff_1 | dfxtp_1 | ratio |
 |---|---:|---:|---:|
-| Tcq, worst of Q rise/fall (ps) | 263 | 240 | 1.1 |
-| setup, worst of D rise/fall (ps) | -87 | 84 | - |
+| Tcq, worst of Q rise/fall (ps) | 264 | 242 | 1.09 |
+| setup, worst of D rise/fall (ps) | -89 | 83 | - |
 | hold, worst of D rise/fall (ps) | 393 | -23 | - |
-| Tsu + Tcq, worst data edge (ps) | 136 | 309 | 0.44 |
-| Dmin = Th - Tcq (ps) | 174 | -247 | - |
-| energy/cycle, D toggling (fJ) | 184.0 | 93.6 | 1.96 |
+| Tsu + Tcq, worst data edge (ps) | 135 | 309 | 0.44 |
+| Dmin = Th - Tcq (ps) | 174 | -249 | - |
+| energy/cycle, D toggling (fJ) | 184.0 | 93.7 | 1.96 |
 | energy/cycle, D idle (fJ) | 167.3 | 41.4 | 4.04 |
 | leakage, mean of 4 states (nW) | 0.06 | 0.11 | 0.56 |
 | area (um2) | 21.27 | 20.02 | 1.06 |
 
 ## Targets
 
-- Tsu+Tcq at tt_025C_1v80: 0.44 x dfxtp_1's (target <= 0.60): met
+- Tsu+Tcq at tt_025C_1v80: 0.45 x dfxtp_1's (target <= 0.60): met
 - Tsu+Tcq at ss_100C_1v60: 0.43 x dfxtp_1's (target <= 0.60): met
 - area: 21.27 um2, 1.06 x dfxtp_1's (target <= 1): **missed**
 - energy per cycle with D idle at tt: 3.53 x dfxtp_1's (target <= 1): **missed**
-- setup time at tt: -133 ps, negative
+- setup time at tt: -131 ps, negative

@@ -1,0 +1,71 @@
+# cedar_pdff_2
+
+explicit-pulsed D flip-flop, rising edge, drive 2.
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | clock; captures on the rising edge |
+| D | input | data |
+| Q | output | Q = D at the last rising edge of CLK |
+| VPWR, VGND | supply | met1 rails, 0.48 um, on the row edges |
+| VPB, VNB | bulk | nwell, pwell |
+
+Footprint 8.28 x 2.72 um
+(18 unithd sites); largest load on Q: 140.0 fF
+(the Liberty's max_capacitance). Views: `cedar_pdff_2.cdl`, `cedar_pdff_2.tcl` (drawing),
+`cedar_pdff_2.lef`, `cedar_pdff_2__<corner>.lib`, `cedar_pdff_2.v`. Layout: `build/cedar_pdff_2/cedar_pdff_2.png`, made by `make`.
+
+Measured beside sky130_fd_sc_hd__dfxtp_2 in the same run: both extracted by Magic
+with parasitic R and C from their layouts (the kit cell from the kit's GDS), same
+models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
+5 fF, setup and hold by search to a 10% Tcq push-out.
+
+## tt_025C_1v80
+
+| | cedar_pdff_2 | dfxtp_2 | ratio |
+|---|---:|---:|---:|
+| Tcq, worst of Q rise/fall (ps) | 334 | 324 | 1.03 |
+| setup, worst of D rise/fall (ps) | -131 | 118 | - |
+| hold, worst of D rise/fall (ps) | 478 | -37 | - |
+| Tsu + Tcq, worst data edge (ps) | 180 | 438 | 0.41 |
+| Dmin = Th - Tcq (ps) | 167 | -357 | - |
+| energy/cycle, D toggling (fJ) | 151.5 | 84.7 | 1.79 |
+| energy/cycle, D idle (fJ) | 126.6 | 35.5 | 3.57 |
+| leakage, mean of 4 states (nW) | 0.06 | 0.08 | 0.73 |
+| area (um2) | 22.52 | 21.27 | 1.06 |
+
+## ss_100C_1v60
+
+| | cedar_pdff_2 | dfxtp_2 | ratio |
+|---|---:|---:|---:|
+| Tcq, worst of Q rise/fall (ps) | 529 | 518 | 1.02 |
+| setup, worst of D rise/fall (ps) | -206 | 220 | - |
+| hold, worst of D rise/fall (ps) | 725 | -62 | - |
+| Tsu + Tcq, worst data edge (ps) | 303 | 734 | 0.41 |
+| Dmin = Th - Tcq (ps) | 216 | -576 | - |
+| energy/cycle, D toggling (fJ) | 117.3 | 66.6 | 1.76 |
+| energy/cycle, D idle (fJ) | 96.5 | 28.0 | 3.44 |
+| leakage, mean of 4 states (nW) | 0.08 | 0.09 | 0.85 |
+| area (um2) | 22.52 | 21.27 | 1.06 |
+
+## ff_n40C_1v95
+
+| | cedar_pdff_2 | dfxtp_2 | ratio |
+|---|---:|---:|---:|
+| Tcq, worst of Q rise/fall (ps) | 241 | 233 | 1.04 |
+| setup, worst of D rise/fall (ps) | -86 | 83 | - |
+| hold, worst of D rise/fall (ps) | 396 | -23 | - |
+| Tsu + Tcq, worst data edge (ps) | 124 | 315 | 0.39 |
+| Dmin = Th - Tcq (ps) | 187 | -256 | - |
+| energy/cycle, D toggling (fJ) | 194.7 | 99.5 | 1.96 |
+| energy/cycle, D idle (fJ) | 169.3 | 41.4 | 4.09 |
+| leakage, mean of 4 states (nW) | 0.08 | 0.12 | 0.7 |
+| area (um2) | 22.52 | 21.27 | 1.06 |
+
+## Targets
+
+- Tsu+Tcq at tt_025C_1v80: 0.41 x dfxtp_2's (target <= 0.60): met
+- Tsu+Tcq at ss_100C_1v60: 0.41 x dfxtp_2's (target <= 0.60): met
+- area: 22.52 um2, 1.06 x dfxtp_2's (target <= 1): **missed**
+- energy per cycle with D idle at tt: 3.57 x dfxtp_2's (target <= 1): **missed**
+- setup time at tt: -131 ps, negative

@@ -1,0 +1,72 @@
+# cedar_pdffn_1
+
+explicit-pulsed D flip-flop, falling edge, drive 1.
+
+| pin | direction | function |
+|---|---|---|
+| CLK_N | input | clock; captures on the falling edge |
+| D | input | data |
+| Q | output | Q = D at the last falling edge of CLK_N |
+| VPWR, VGND | supply | met1 rails, 0.48 um, on the row edges |
+| VPB, VNB | bulk | nwell, pwell |
+
+Footprint 7.36 x 2.72 um
+(16 unithd sites); largest load on Q: 50.0 fF
+(the Liberty's max_capacitance). Views: `cedar_pdffn_1.cdl`, `cedar_pdffn_1.tcl` (drawing),
+`cedar_pdffn_1.lef`, `cedar_pdffn_1__<corner>.lib`, `cedar_pdffn_1.v`. Layout: `build/cedar_pdffn_1/cedar_pdffn_1.png`, made by `make`.
+
+Measured beside sky130_fd_sc_hd__dfrtn_1 in the same run: both extracted by Magic
+with parasitic R and C from their layouts (the kit cell from the kit's GDS), same
+models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
+5 fF, setup and hold by search to a 10% Tcq push-out.
+dfrtn_1's RESET_B is held inactive (high) throughout.
+
+## tt_025C_1v80
+
+| | cedar_pdffn_1 | dfrtn_1 | ratio |
+|---|---:|---:|---:|
+| Tcq, worst of Q rise/fall (ps) | 440 | 432 | 1.02 |
+| setup, worst of D rise/fall (ps) | -192 | 163 | - |
+| hold, worst of D rise/fall (ps) | 445 | 86 | - |
+| Tsu + Tcq, worst data edge (ps) | 196 | 534 | 0.37 |
+| Dmin = Th - Tcq (ps) | 57 | -285 | - |
+| energy/cycle, D toggling (fJ) | 109.9 | 81.3 | 1.35 |
+| energy/cycle, D idle (fJ) | 89.8 | 36.6 | 2.46 |
+| leakage, mean of 4 states (nW) | 0.04 | 0.09 | 0.51 |
+| area (um2) | 20.02 | 25.02 | 0.8 |
+
+## ss_100C_1v60
+
+| | cedar_pdffn_1 | dfrtn_1 | ratio |
+|---|---:|---:|---:|
+| Tcq, worst of Q rise/fall (ps) | 698 | 700 | 1.0 |
+| setup, worst of D rise/fall (ps) | -294 | 310 | - |
+| hold, worst of D rise/fall (ps) | 717 | 113 | - |
+| Tsu + Tcq, worst data edge (ps) | 309 | 919 | 0.34 |
+| Dmin = Th - Tcq (ps) | 115 | -496 | - |
+| energy/cycle, D toggling (fJ) | 89.4 | 63.7 | 1.4 |
+| energy/cycle, D idle (fJ) | 73.5 | 28.9 | 2.54 |
+| leakage, mean of 4 states (nW) | 0.06 | 0.09 | 0.6 |
+| area (um2) | 20.02 | 25.02 | 0.8 |
+
+## ff_n40C_1v95
+
+| | cedar_pdffn_1 | dfrtn_1 | ratio |
+|---|---:|---:|---:|
+| Tcq, worst of Q rise/fall (ps) | 319 | 313 | 1.02 |
+| setup, worst of D rise/fall (ps) | -145 | 96 | - |
+| hold, worst of D rise/fall (ps) | 300 | 63 | - |
+| Tsu + Tcq, worst data edge (ps) | 149 | 357 | 0.42 |
+| Dmin = Th - Tcq (ps) | 6 | -199 | - |
+| energy/cycle, D toggling (fJ) | 124.3 | 95.7 | 1.3 |
+| energy/cycle, D idle (fJ) | 100.9 | 42.7 | 2.36 |
+| leakage, mean of 4 states (nW) | 0.06 | 0.13 | 0.45 |
+| area (um2) | 20.02 | 25.02 | 0.8 |
+
+## Targets
+
+- Tsu+Tcq at tt_025C_1v80: 0.37 x dfrtn_1's (target <= 0.60): met
+- Tsu+Tcq at ss_100C_1v60: 0.34 x dfrtn_1's (target <= 0.60): met
+- area: 20.02 um2, 0.80 x dfrtn_1's (target <= 1): met
+- energy per cycle with D idle at tt: 2.46 x dfrtn_1's (target <= 1): **missed**
+- setup time at tt: -192 ps, negative

@@ -1,0 +1,81 @@
+# cedar_pdffr_1
+
+explicit-pulsed D flip-flop, rising edge, asynchronous active-low reset, drive 1.
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | clock; captures on the rising edge |
+| D | input | data |
+| RESET_B | input | asynchronous, active low: clears Q (Q=0) whatever CLK does |
+| Q | output | Q = D at the last rising edge of CLK |
+| VPWR, VGND | supply | met1 rails, 0.48 um, on the row edges |
+| VPB, VNB | bulk | nwell, pwell |
+
+Footprint 9.20 x 2.72 um
+(20 unithd sites); largest load on Q: 50.0 fF
+(the Liberty's max_capacitance). Views: `cedar_pdffr_1.cdl`, `cedar_pdffr_1.tcl` (drawing),
+`cedar_pdffr_1.lef`, `cedar_pdffr_1__<corner>.lib`, `cedar_pdffr_1.v`. Layout: `build/cedar_pdffr_1/cedar_pdffr_1.png`, made by `make`.
+
+Measured beside sky130_fd_sc_hd__dfrtp_1 in the same run: both extracted by Magic
+with parasitic R and C from their layouts (the kit cell from the kit's GDS), same
+models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
+5 fF, setup and hold by search to a 10% Tcq push-out (recovery likewise; removal: the edge leaves Q as RESET_B set it).
+
+## tt_025C_1v80
+
+| | cedar_pdffr_1 | dfrtp_1 | ratio |
+|---|---:|---:|---:|
+| Tcq, worst of Q rise/fall (ps) | 435 | 386 | 1.13 |
+| setup, worst of D rise/fall (ps) | -167 | 131 | - |
+| hold, worst of D rise/fall (ps) | 531 | -41 | - |
+| Tsu + Tcq, worst data edge (ps) | 218 | 516 | 0.42 |
+| Dmin = Th - Tcq (ps) | 159 | -399 | - |
+| recovery, RESET_B release to the edge (ps) | -233 | -171 | - |
+| removal, the edge to RESET_B release (ps) | 441 | 237 | - |
+| RESET_B fall to Q (ps) | 158 | 212 | 0.74 |
+| energy/cycle, D toggling (fJ) | 153.8 | 81.1 | 1.9 |
+| energy/cycle, D idle (fJ) | 131.9 | 36.6 | 3.6 |
+| leakage, mean of 4 states (nW) | 0.09 | 0.09 | 0.99 |
+| area (um2) | 25.02 | 25.02 | 1.0 |
+
+## ss_100C_1v60
+
+| | cedar_pdffr_1 | dfrtp_1 | ratio |
+|---|---:|---:|---:|
+| Tcq, worst of Q rise/fall (ps) | 691 | 637 | 1.09 |
+| setup, worst of D rise/fall (ps) | -257 | 240 | - |
+| hold, worst of D rise/fall (ps) | 818 | -62 | - |
+| Tsu + Tcq, worst data edge (ps) | 352 | 877 | 0.4 |
+| Dmin = Th - Tcq (ps) | 216 | -651 | - |
+| recovery, RESET_B release to the edge (ps) | -367 | -274 | - |
+| removal, the edge to RESET_B release (ps) | 646 | 387 | - |
+| RESET_B fall to Q (ps) | 223 | 332 | 0.67 |
+| energy/cycle, D toggling (fJ) | 118.7 | 63.7 | 1.86 |
+| energy/cycle, D idle (fJ) | 100.8 | 29.0 | 3.48 |
+| leakage, mean of 4 states (nW) | 0.12 | 0.09 | 1.23 |
+| area (um2) | 25.02 | 25.02 | 1.0 |
+
+## ff_n40C_1v95
+
+| | cedar_pdffr_1 | dfrtp_1 | ratio |
+|---|---:|---:|---:|
+| Tcq, worst of Q rise/fall (ps) | 305 | 269 | 1.13 |
+| setup, worst of D rise/fall (ps) | -112 | 89 | - |
+| hold, worst of D rise/fall (ps) | 429 | -26 | - |
+| Tsu + Tcq, worst data edge (ps) | 149 | 358 | 0.42 |
+| Dmin = Th - Tcq (ps) | 179 | -284 | - |
+| recovery, RESET_B release to the edge (ps) | -165 | -125 | - |
+| removal, the edge to RESET_B release (ps) | 393 | 165 | - |
+| RESET_B fall to Q (ps) | 124 | 154 | 0.81 |
+| energy/cycle, D toggling (fJ) | 197.9 | 95.2 | 2.08 |
+| energy/cycle, D idle (fJ) | 175.9 | 42.8 | 4.11 |
+| leakage, mean of 4 states (nW) | 0.14 | 0.13 | 1.1 |
+| area (um2) | 25.02 | 25.02 | 1.0 |
+
+## Targets
+
+- Tsu+Tcq at tt_025C_1v80: 0.42 x dfrtp_1's (target <= 0.60): met
+- Tsu+Tcq at ss_100C_1v60: 0.40 x dfrtp_1's (target <= 0.60): met
+- area: 25.02 um2, 1.00 x dfrtp_1's (target <= 1): met
+- energy per cycle with D idle at tt: 3.60 x dfrtp_1's (target <= 1): **missed**
+- setup time at tt: -167 ps, negative

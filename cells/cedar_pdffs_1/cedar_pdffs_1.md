@@ -1,0 +1,81 @@
+# cedar_pdffs_1
+
+explicit-pulsed D flip-flop, rising edge, asynchronous active-low set, drive 1.
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | clock; captures on the rising edge |
+| D | input | data |
+| SET_B | input | asynchronous, active low: sets Q (Q=1) whatever CLK does |
+| Q | output | Q = D at the last rising edge of CLK |
+| VPWR, VGND | supply | met1 rails, 0.48 um, on the row edges |
+| VPB, VNB | bulk | nwell, pwell |
+
+Footprint 9.66 x 2.72 um
+(21 unithd sites); largest load on Q: 50.0 fF
+(the Liberty's max_capacitance). Views: `cedar_pdffs_1.cdl`, `cedar_pdffs_1.tcl` (drawing),
+`cedar_pdffs_1.lef`, `cedar_pdffs_1__<corner>.lib`, `cedar_pdffs_1.v`. Layout: `build/cedar_pdffs_1/cedar_pdffs_1.png`, made by `make`.
+
+Measured beside sky130_fd_sc_hd__dfstp_1 in the same run: both extracted by Magic
+with parasitic R and C from their layouts (the kit cell from the kit's GDS), same
+models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
+5 fF, setup and hold by search to a 10% Tcq push-out (recovery likewise; removal: the edge leaves Q as SET_B set it).
+
+## tt_025C_1v80
+
+| | cedar_pdffs_1 | dfstp_1 | ratio |
+|---|---:|---:|---:|
+| Tcq, worst of Q rise/fall (ps) | 382 | 496 | 0.77 |
+| setup, worst of D rise/fall (ps) | -143 | 86 | - |
+| hold, worst of D rise/fall (ps) | 469 | -12 | - |
+| Tsu + Tcq, worst data edge (ps) | 228 | 553 | 0.41 |
+| Dmin = Th - Tcq (ps) | 98 | -391 | - |
+| recovery, SET_B release to the edge (ps) | -306 | -127 | - |
+| removal, the edge to SET_B release (ps) | 616 | 147 | - |
+| SET_B fall to Q (ps) | 62 | 338 | 0.18 |
+| energy/cycle, D toggling (fJ) | 154.1 | 87.6 | 1.76 |
+| energy/cycle, D idle (fJ) | 125.8 | 36.1 | 3.48 |
+| leakage, mean of 4 states (nW) | 0.09 | 0.10 | 0.89 |
+| area (um2) | 26.28 | 26.28 | 1.0 |
+
+## ss_100C_1v60
+
+| | cedar_pdffs_1 | dfstp_1 | ratio |
+|---|---:|---:|---:|
+| Tcq, worst of Q rise/fall (ps) | 616 | 848 | 0.73 |
+| setup, worst of D rise/fall (ps) | -209 | 161 | - |
+| hold, worst of D rise/fall (ps) | 714 | -11 | - |
+| Tsu + Tcq, worst data edge (ps) | 407 | 961 | 0.42 |
+| Dmin = Th - Tcq (ps) | 108 | -616 | - |
+| recovery, SET_B release to the edge (ps) | -505 | -203 | - |
+| removal, the edge to SET_B release (ps) | 937 | 240 | - |
+| SET_B fall to Q (ps) | 80 | 567 | 0.14 |
+| energy/cycle, D toggling (fJ) | 119.7 | 69.0 | 1.73 |
+| energy/cycle, D idle (fJ) | 95.9 | 28.6 | 3.35 |
+| leakage, mean of 4 states (nW) | 0.10 | 0.10 | 0.99 |
+| area (um2) | 26.28 | 26.28 | 1.0 |
+
+## ff_n40C_1v95
+
+| | cedar_pdffs_1 | dfstp_1 | ratio |
+|---|---:|---:|---:|
+| Tcq, worst of Q rise/fall (ps) | 279 | 344 | 0.81 |
+| setup, worst of D rise/fall (ps) | -96 | 66 | - |
+| hold, worst of D rise/fall (ps) | 393 | -20 | - |
+| Tsu + Tcq, worst data edge (ps) | 155 | 380 | 0.41 |
+| Dmin = Th - Tcq (ps) | 142 | -287 | - |
+| recovery, SET_B release to the edge (ps) | -205 | -89 | - |
+| removal, the edge to SET_B release (ps) | 525 | 102 | - |
+| SET_B fall to Q (ps) | 55 | 243 | 0.23 |
+| energy/cycle, D toggling (fJ) | 196.6 | 102.8 | 1.91 |
+| energy/cycle, D idle (fJ) | 168.2 | 42.0 | 4.0 |
+| leakage, mean of 4 states (nW) | 0.11 | 0.13 | 0.83 |
+| area (um2) | 26.28 | 26.28 | 1.0 |
+
+## Targets
+
+- Tsu+Tcq at tt_025C_1v80: 0.41 x dfstp_1's (target <= 0.60): met
+- Tsu+Tcq at ss_100C_1v60: 0.42 x dfstp_1's (target <= 0.60): met
+- area: 26.28 um2, 1.00 x dfstp_1's (target <= 1): met
+- energy per cycle with D idle at tt: 3.48 x dfstp_1's (target <= 1): **missed**
+- setup time at tt: -143 ps, negative
