@@ -16,6 +16,11 @@ foreach v $variants {
     foreach f [glob -nocomplain $runs/$v.*.log] {
         if {[regexp {orfs: seconds (\d+)} [slurp $f] - s]} { dict set r seconds $s }
     }
+    if {[file exists $logs/4_1_cts.log]} {
+        dict set r hold 0
+        regexp {Inserted (\d+) hold buffers} [slurp $logs/4_1_cts.log] - h
+        if {[info exists h]} { dict set r hold $h; unset h }
+    }
     set route $logs/5_2_route.log
     set counts {}
     if {[file exists $route]} {
@@ -49,6 +54,7 @@ set out {}
 dict for {v r} $res {
     set line "sweep: [dict get $r flops] [dict get $r util] [dict get $r state]"
     if {[dict get $r state] eq "routed"} { append line " drc [dict get $r drc] util [dict get $r area]%" }
+    if {[dict get $r state] eq "routed" && [dict exists $r hold]} { append line " hold_buffers [dict get $r hold]" }
     if {[dict exists $r error] && [dict get $r error] ne ""} { append line " [dict get $r error]" }
     if {[dict get $r seconds] ne ""} { append line " seconds [dict get $r seconds]" }
     lappend out $line
@@ -67,7 +73,7 @@ proc cellof {res flops util} {
     set r [dict get $res $v]
     switch -glob -- [dict get $r state] {
         routed   { set c [expr {[dict get $r drc] == 0 ? "0 DRC" : "**[dict get $r drc] DRC**"}]
-                   return "$c ([dict get $r area]% after repair)" }
+                   return "$c ([dict get $r area]% after repair, [dict get $r hold] hold buffers)" }
         "failed*" { return "[dict get $r state]" }
         default  { return [dict get $r state] }
     }
@@ -81,13 +87,16 @@ append m "an add-or-mask and muxes between them. Its registers are built either 
 append m "cedar flop (`tests/cases/block/regs.tcl` deals them out from `cells/library.tcl`)\n"
 append m "or of `sky130_fd_sc_hd__dfxtp_1` alone; the combinational logic is the kit's,\n"
 append m "from synthesis. OpenROAD-flow-scripts places and routes it on the sky130hd\n"
-append m "platform (10 ns clock, timing repaired at tt and ss), cedar added through\n"
+append m "platform (16 ns clock, setup and hold repaired at tt and ss), cedar added through\n"
 append m "ADDITIONAL_LEFS/LIBS/GDS (`flow/block/config.mk`).\n\n"
 append m "## Utilisation sweep\n\n"
 append m "Core utilisation set at floorplan (`CORE_UTILIZATION`); the utilisation after\n"
 append m "timing repair (hold buffers, input/output buffers) in brackets. A point routes\n"
 append m "when the detailed router ends with zero violations.\n\n"
-append m "| core utilisation | cedar flops (cedar_pdff_1) | kit flops (dfxtp_1) |\n|---|---|---|\n"
+append m "cedar's pulsed flops hold data for the pulse after the edge (hold 0.4-0.9 ns in the Liberty\n"
+append m "against the kit's negative hold), so repair adds hold buffers: the cedar block\n"
+append m "grows more between floorplan and route than the kit block does.\n\n"
+append m "| core utilisation | cedar flops (every cedar cell) | kit flops (dfxtp_1) |\n|---|---|---|\n"
 foreach u $utils { append m "| $u% | [cellof $res cedar $u] | [cellof $res kit $u] |\n" }
 append m "\nHighest utilisation that routes with zero DRC: "
 append m "cedar **[expr {[dict exists $best cedar] ? "[dict get $best cedar]%" : "none"}]**, "
@@ -118,5 +127,6 @@ if {[llength $ctl]} {
     append m "\nThe same block with dfxtp_1 flops (`make block-kit`), merged and checked the same way:\n\n"
     append m "```\n[join $ctl \n]\n```\n"
 }
+file mkdir [file dirname $md]
 set h [open $md w]; puts -nonewline $h $m; close $h
 puts "sweep: wrote $md"
