@@ -41,6 +41,12 @@ set ::kitcells {
     dfstp_1 { kind ff clock CLK edge rise data D output Q set SET_B maxcap 0.17 }
     dfrtn_1 { kind ff clock CLK_N edge fall data D output Q reset RESET_B maxcap 0.17 }
 }
+# A cell's active-low asynchronous pin and the value it forces Q to (0 for a
+# reset, 1 for a set), or {} for a cell without one.
+proc asyncpin {info} {
+    foreach {k f} {reset 0 set 1} { if {[dict exists $info $k]} { return [list [dict get $info $k] $f] } }
+    return {}
+}
 proc cellinfo {cell} {
     if {[dict exists $::library $cell]} { return [dict get $::library $cell] }
     set short [regsub {^sky130_fd_sc_hd__} $cell ""]

@@ -20,12 +20,14 @@ set bits {0 1 1 0 0 1}
 while {[llength $bits] < $n} { lappend bits [expr {int(rand()*2)}] }
 set P [flop::period $cornername]
 set events {}
-lassign [flop::async $info] apin f
+lassign [asyncpin $info] apin f
 if {$apin ne ""} {
     set events [flop::asyncevents $cornername $n]
     # the cycles the pin acts in capture the value it does not force, so that
     # each event shows (the pulse it interrupts, the edge that passes under it)
-    foreach k {8 14 15 20 26 27} { if {$k < $n} { lset bits $k [expr {!$f}] } }
+    foreach {k - kr -} $flop::asyncplan {
+        foreach c [list $k $kr] { if {$c < $n} { lset bits $c [expr {!$f}] } }
+    }
 }
 
 # what Q should hold at each sample: every stimulus in time order

@@ -27,7 +27,8 @@ proc flop::conn {info {async {}} {vdd vdd} {clk clk} {d d} {q q}} {
     if {$async eq ""} { set async $vdd }
     set c [dict create VPWR $vdd VGND 0 VPB $vdd VNB 0 \
         [dict get $info clock] $clk [dict get $info data] $d [dict get $info output] $q]
-    foreach k {reset set} { if {[dict exists $info $k]} { dict set c [dict get $info $k] $async } }
+    lassign [asyncpin $info] apin
+    if {$apin ne ""} { dict set c $apin $async }
     return $c
 }
 
@@ -96,13 +97,6 @@ proc flop::deck {cell netlist cornername body tstop {tstep 10p} {async {}}} {
 # Period for ramps cr (clock) and dr (data), 0-100% times.
 proc flop::cycle {cornername cr dr} { expr {[period $cornername] + 4*max($cr, $dr)} }
 
-# The cell's asynchronous pin and the value it forces Q to, or {}.
-proc flop::async {info} {
-    if {[dict exists $info reset]} { return [list [dict get $info reset] 0] }
-    if {[dict exists $info set]} { return [list [dict get $info set] 1] }
-    return {}
-}
-
 # A trial's timing for cycle P and clock ramp cr: prep edge at e0, test edge
 # at et, Q judged at tq, the end of the run. After the test edge the run lasts
 # a cycle, or, where slow ramps stretch the cycle, until a clock period after
@@ -151,7 +145,7 @@ proc flop::trial {p info cornername kind de delta v P cr dr tnom tstep} {
         set dpts [datapoints $v $prep $ch $dr]
     } else {
         # D holds the opposite of the forced value; the pin is released at t
-        lassign [async $info] - f
+        lassign [asyncpin $info] - f
         set q [expr {!$f}]
         set dpts [datapoints $v $q {} $dr]
         set t [expr {$kind eq "recovery" ? $et - $delta : $et + $delta}]
@@ -160,7 +154,7 @@ proc flop::trial {p info cornername kind de delta v P cr dr tnom tstep} {
     set ce [expr {[dict get $info edge] eq "rise" ? "RISE" : "FALL"}]
     set td [expr {$et - $P/4}]
     set cmd ""
-    foreach {src pts} [list d $dpts a $aon] { append cmd "alter @v$src\[pwl\] = \[ [join [lmap x $pts {format %.6e $x}]] \]\n" }
+    foreach {src pts} [list d $dpts a $aon] { append cmd [spice::alterpwl $src $pts] }
     append cmd "tran $tstep [format %.5e $tend]\n"
     if {$kind eq "removal"} {
         append cmd [format "meas tran glitch WHEN v(q)=%g CROSS=1 TD=%.5e\n" [expr {$v/2}] $td]
@@ -289,7 +283,7 @@ proc flop::constraints {cell netlist cornername} {
 # the constraints a cell has: setup and hold, and recovery and removal for a
 # cell with an asynchronous pin
 proc flop::kinds {cell} {
-    expr {[llength [async [cellinfo $cell]]] ? {setup hold recovery removal} : {setup hold}}
+    expr {[llength [asyncpin [cellinfo $cell]]] ? {setup hold recovery removal} : {setup hold}}
 }
 # The comparison bench's figures from search results whose keys are the kind
 # followed by `suffix`: {setup_rise S setup_fall S hold_rise H hold_fall H
@@ -306,21 +300,22 @@ proc flop::bench {res suffix} {
     return $out
 }
 
+# The timing of an asynchronous bench: {info f vdd P ta}, the forced value,
+# the cycle and when the pin is asserted (in the inactive phase after the
+# clock edge at t0 that captured the opposite value).
+proc flop::asynctimes {cell cornername ar} {
+    set info [cellinfo $cell]
+    lassign [asyncpin $info] - f
+    set P [expr {[period $cornername] + 4*$ar}]
+    list $info $f [dict get [corner $cornername] vdd] $P [expr {$flop::t0 + $P/2 + $ar}]
+}
+
 # The asynchronous pin's arc: Q is captured opposite to the forced value by a
 # clock edge, then the pin is asserted (falls, ramp ar) in the clock's
 # inactive phase: one flop per load in `loads` (pF). asyncdeck writes the
 # deck; asyncresult reads its results as {delay {..} transition {..} cap C}:
 # delays from the pin to Q (50%), Q's 20-80% transitions (s), and the pin's
 # capacitance (F, its charge over the ramp).
-# The timing of an asynchronous bench: {info f vdd P ta}, the forced value,
-# the cycle and when the pin is asserted (in the inactive phase after the
-# clock edge at t0 that captured the opposite value).
-proc flop::asynctimes {cell cornername ar} {
-    set info [cellinfo $cell]
-    lassign [async $info] - f
-    set P [expr {[period $cornername] + 4*$ar}]
-    list $info $f [dict get [corner $cornername] vdd] $P [expr {$flop::t0 + $P/2 + $ar}]
-}
 proc flop::asyncdeck {cell netlist cornername ar loads} {
     lassign [asynctimes $cell $cornername $ar] info f v P ta
     set d [spice::head $cornername $netlist]
@@ -354,6 +349,27 @@ proc flop::asyncresult {cell cornername res loads} {
     return $out
 }
 
+# The narrowest width in [lo, hi] that still passes, by bisection to 10 ps.
+# `trial`, a command prefix called with a width, returns {ok tcq}; the first
+# trial, at hi, must pass (else the error names `what` and the width) and
+# gives the nominal Tcq, which later trials that report one must keep within
+# the push-out.
+proc flop::narrowest {lo hi trial what} {
+    set w $hi
+    set first 1
+    while 1 {
+        lassign [{*}$trial $w] ok tcq
+        if {$first} {
+            if {!$ok} { error "$what fails even at [format %.0f [expr {$w*1e12}]] ps" }
+            set tnom $tcq
+            set first 0
+        } elseif {$ok && ($tcq eq "" || $tcq <= $flop::pushout*$tnom)} { set hi $w } else { set lo $w }
+        if {$hi - $lo <= 10e-12} break
+        set w [expr {($lo + $hi)/2}]
+    }
+    return $hi
+}
+
 # The narrowest active pulse of the asynchronous pin (ramp ar) that still
 # forces Q fully and for good, by bisection (a task). Returns seconds.
 proc flop::asyncpw {cell netlist cornername ar} {
@@ -364,28 +380,20 @@ proc flop::asyncpw {cell netlist cornername ar} {
     append c [spice::pwl a a [list 0 $v]] \n
     set p [spice::session $c]
     try {
-        set lo 0; set hi [expr {[period $cornername]/2 + $ar}]
-        set w $hi
-        set first 1
-        while 1 {
-            set end [expr {$ta + $w + $P/2}]
-            set pts [datapoints $v 1 [list $ta 0 [expr {$ta + $w}] 1] $ar]
-            set cmd "alter @va\[pwl\] = \[ [join [lmap x $pts {format %.6e $x}]] \]\n"
-            append cmd "tran 10p [format %.5e $end]\n"
-            append cmd [format "meas tran qend FIND v(q) AT=%.5e\ndestroy all" [expr {$end - 10e-12}]]
-            set res [spice::ask $p $cmd]
-            set ok [expr {[dict exists $res qend] && ($f ? [dict get $res qend] > 0.9*$v : [dict get $res qend] < 0.1*$v)}]
-            if {$first} {
-                if {!$ok} { error "$cell $cornername: the asynchronous pin fails even with a [format %.0f [expr {$w*1e12}]] ps pulse" }
-                set first 0
-            } elseif {$ok} { set hi $w } else { set lo $w }
-            if {$hi - $lo <= 10e-12} break
-            set w [expr {($lo + $hi)/2}]
-        }
+        narrowest 0 [expr {[period $cornername]/2 + $ar}] [list flop::asyncpwtrial $p $f $v $P $ta $ar] \
+            "$cell $cornername: an asynchronous pulse"
     } finally {
         spice::endsession $p
     }
-    return $hi
+}
+# One trial of asyncpw in session p: the pin active for w from ta. {ok {}}
+proc flop::asyncpwtrial {p f v P ta ar w} {
+    set end [expr {$ta + $w + $P/2}]
+    set cmd [spice::alterpwl a [datapoints $v 1 [list $ta 0 [expr {$ta + $w}] 1] $ar]]
+    append cmd "tran 10p [format %.5e $end]\n"
+    append cmd [format "meas tran qend FIND v(q) AT=%.5e\ndestroy all" [expr {$end - 10e-12}]]
+    set res [spice::ask $p $cmd]
+    list [expr {[dict exists $res qend] && ($f ? [dict get $res qend] > 0.9*$v : [dict get $res qend] < 0.1*$v)}] {}
 }
 
 # Energy per cycle over n cycles: data toggling every cycle, and idle at 0 and at 1.
@@ -472,7 +480,7 @@ proc flop::capture {cell netlist cornername bits {aevents {}}} {
     }
     set body "[clock $info $cornername [llength $bits]]\n[data $cornername [lindex $bits 0] $changes]\n"
     set a {}
-    if {[llength [async $info]]} {
+    if {[llength [asyncpin $info]]} {
         append body [spice::pwl a a [datapoints $v 1 $aevents [ramp]]] \n
         set a a
     } elseif {[llength $aevents]} { error "$cell has no asynchronous pin" }
@@ -497,12 +505,14 @@ proc flop::sampletime {cornername k} { expr {$flop::t0 + ($k + 0.9)*[period $cor
 # after the pulse and released in the next one, an edge passing under it;
 # asserted during the pulse that is capturing the opposite value; asserted in
 # the inactive phase and released in the next active one. Returns {time value ...}.
+# Each event is {k a kr r}: asserted a cycles after edge k (0: during the
+# pulse), released r cycles after edge kr. Each sample (0.9) comes 0.2 cycles
+# or more after the pin acts, each release 0.3 cycles or more from an edge.
+namespace eval flop { variable asyncplan {8 0.55 8 0.7  14 0.3 15 0.45  20 0 20 0.7  26 0.6 27 0.45} }
 proc flop::asyncevents {cornername n} {
     set P [period $cornername]
     set out {}
-    # times in cycles from edge k; each sample (0.9) comes 0.2 cycles or more
-    # after the pin acts, each release 0.3 cycles or more from an edge
-    foreach {k a kr r} {8 0.55 8 0.7  14 0.3 15 0.45  20 0 20 0.7  26 0.6 27 0.45} {
+    foreach {k a kr r} $flop::asyncplan {
         if {$kr >= $n} break
         # during the pulse: 50 ps after the edge
         set ta [expr {$a == 0 ? $flop::t0 + $k*$P + 50e-12 : $flop::t0 + ($k + $a)*$P}]

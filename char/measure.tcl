@@ -21,7 +21,7 @@ if {[catch {
     } else {
         set r [dict merge [flop::constraints $cell $netlist $cornername] [flop::leakage $cell $netlist $cornername]]
     }
-    if {[llength [flop::async [cellinfo $cell]]]} {
+    if {[llength [asyncpin [cellinfo $cell]]]} {
         set a [flop::asyncresult $cell $cornername \
             [spice::run [flop::asyncdeck $cell $netlist $cornername [flop::ramp] [list [expr {$flop::load*1e12}]]]] \
             [list [expr {$flop::load*1e12}]]]

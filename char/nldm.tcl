@@ -194,7 +194,7 @@ proc nldm::pwsearch {cell netlist cornername phase r} {
     set info [cellinfo $cell]
     set v [dict get [corner $cornername] vdd]
     set rise [expr {[dict get $info edge] eq "rise"}]
-    set a [expr {$rise ? 0 : $v}]; set b [expr {$v - $a}]
+    set a [expr {$rise ? 0 : $v}]
     set L [expr {[flop::period $cornername] + 4*$r}]
     set e0 $r
     set c [spice::head $cornername $netlist]
@@ -202,38 +202,33 @@ proc nldm::pwsearch {cell netlist cornername phase r} {
     append c [spice::pwl clk clk [list 0 $a]] \n
     append c [flop::data $cornername 0 [list [expr {$phase eq "low" ? $e0 + $L/2 : $e0 + 1.5*$L}] 1]] \n
     set p [spice::session $c]
-    set lo $r; set hi [expr {[flop::period $cornername]/2 + $r}]
-    set tnom {}
-    set w $hi
-    while 1 {
-        # edge 0, its high phase, the low phase, edge 1, its high phase, the low phase
-        set hi1 [expr {$phase eq "high" ? $w : $L}]
-        set lo0 [expr {$phase eq "low" ? $w : $L}]
-        set e1 [expr {$e0 + $L + $lo0}]
-        set end [expr {$e1 + $hi1 + $L}]
-        set pts [list 0 $a]
-        foreach {e h} [list $e0 $L $e1 $hi1] {
-            lappend pts [expr {$e - $r/2}] $a [expr {$e + $r/2}] $b [expr {$e + $h - $r/2}] $b [expr {$e + $h + $r/2}] $a
-        }
-        set cmd "alter @vclk\[pwl\] = \[ [join [lmap x $pts {format %.6e $x}]] \]\n"
-        append cmd "tran 25p [format %.5e $end]\n"
-        append cmd [format "meas tran tcq TRIG v(clk) VAL=%g %s=1 TD=%.5e TARG v(q) VAL=%g RISE=1 TD=%.5e\n" \
-            [expr {$v/2}] [expr {$rise ? "RISE" : "FALL"}] [expr {$e1 - $r}] [expr {$v/2}] [expr {$e1 - $r}]]
-        append cmd [format "meas tran qend FIND v(q) AT=%.5e\ndestroy all" [expr {$end - $r}]]
-        set res [spice::ask $p $cmd]
-        set ok [expr {[dict exists $res tcq] && [dict exists $res qend] && [dict get $res qend] > 0.9*$v}]
-        if {$tnom eq ""} {
-            if {!$ok} {
-                spice::endsession $p
-                error "$cell $cornername: fails even with a $phase clock phase of [format %.0f [expr {$w*1e12}]] ps"
-            }
-            set tnom [dict get $res tcq]
-        } elseif {$ok && [dict get $res tcq] <= $flop::pushout*$tnom} { set hi $w } else { set lo $w }
-        if {$hi - $lo <= 10e-12} break
-        set w [expr {($lo + $hi)/2}]
+    try {
+        flop::narrowest $r [expr {[flop::period $cornername]/2 + $r}] \
+            [list nldm::pwtrial $p $phase $v $rise $r $L $e0] "$cell $cornername: a $phase clock phase"
+    } finally {
+        spice::endsession $p
     }
-    spice::endsession $p
-    return $hi
+}
+# One trial of pwsearch in session p with the phase w wide: {ok tcq}.
+proc nldm::pwtrial {p phase v rise r L e0 w} {
+    set a [expr {$rise ? 0 : $v}]; set b [expr {$v - $a}]
+    # edge 0, its high phase, the low phase, edge 1, its high phase, the low phase
+    set hi1 [expr {$phase eq "high" ? $w : $L}]
+    set lo0 [expr {$phase eq "low" ? $w : $L}]
+    set e1 [expr {$e0 + $L + $lo0}]
+    set end [expr {$e1 + $hi1 + $L}]
+    set pts [list 0 $a]
+    foreach {e h} [list $e0 $L $e1 $hi1] {
+        lappend pts [expr {$e - $r/2}] $a [expr {$e + $r/2}] $b [expr {$e + $h - $r/2}] $b [expr {$e + $h + $r/2}] $a
+    }
+    set cmd [spice::alterpwl clk $pts]
+    append cmd "tran 25p [format %.5e $end]\n"
+    append cmd [format "meas tran tcq TRIG v(clk) VAL=%g %s=1 TD=%.5e TARG v(q) VAL=%g RISE=1 TD=%.5e\n" \
+        [expr {$v/2}] [expr {$rise ? "RISE" : "FALL"}] [expr {$e1 - $r}] [expr {$v/2}] [expr {$e1 - $r}]]
+    append cmd [format "meas tran qend FIND v(q) AT=%.5e\ndestroy all" [expr {$end - $r}]]
+    set res [spice::ask $p $cmd]
+    set ok [expr {[dict exists $res tcq] && [dict exists $res qend] && [dict get $res qend] > 0.9*$v}]
+    list $ok [expr {$ok ? [dict get $res tcq] : ""}]
 }
 
 # Constraint tables, related (clock) by constrained (data, or asynchronous
@@ -293,7 +288,7 @@ proc nldm::edges {kind} { expr {$kind in {setup hold} ? {rise fall} : {rise}} }
 # constraint transition. Nothing for a cell without one.
 proc nldm::async {cell netlist cornername} {
     variable slews; variable loads; variable cslews
-    if {![llength [flop::async [cellinfo $cell]]]} { return {} }
+    if {![llength [asyncpin [cellinfo $cell]]]} { return {} }
     set decks [lmap s $slews {flop::asyncdeck $cell $netlist $cornername [ramp $s] $loads}]
     set out {}
     set caps {}

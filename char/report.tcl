@@ -41,8 +41,8 @@ set rows {
     area  "area (um2)"                          1    %.2f
 }
 dict with info {}
-set apin ""
-foreach {k what} {reset "clears Q (Q=0)" set "sets Q (Q=1)"} { if {[info exists $k]} { set apin [set $k]; set awhat $what } }
+lassign [asyncpin $info] apin aval
+set awhat [expr {$aval eq 1 ? "sets Q (Q=1)" : "clears Q (Q=0)"}]
 if {$apin ne ""} {
     set rows [linsert $rows 20 \
         recovery    "recovery, $apin release to the edge (ps)"  1e12 %.0f \
@@ -64,11 +64,8 @@ append md "Measured beside sky130_fd_sc_hd__$ref in the same run: both extracted
 append md "with parasitic R and C from their layouts (the kit cell from the kit's GDS), same\n"
 append md "models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load\n"
 append md "5 fF, setup and hold by search to a 10% Tcq push-out[expr {$apin ne "" ? " (recovery likewise; removal: the edge leaves Q as $apin set it)" : ""}].\n"
-foreach k {reset set} {
-    if {[dict exists $::kitcells $ref $k] && ![info exists $k]} {
-        append md "$ref's [dict get $::kitcells $ref $k] is held inactive (high) throughout.\n"
-    }
-}
+lassign [asyncpin [dict get $::kitcells $ref]] rpin
+if {$rpin ne "" && $apin eq ""} { append md "$ref's $rpin is held inactive (high) throughout.\n" }
 set fig {}
 foreach {k sec v t} $::corners {
     set a [figures [load build/$cell/meas_$k.tcl]]

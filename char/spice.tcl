@@ -69,6 +69,11 @@ proc spice::pwl {name node points} {
     return "[string trimright $s])"
 }
 
+# The session command that gives source V<name>'s PWL new points.
+proc spice::alterpwl {name points} {
+    return "alter @v$name\[pwl\] = \[ [join [lmap x $points {format %.6e $x}]] \]\n"
+}
+
 proc spice::workdir {} {
     set d [expr {[info exists ::env(CEDAR_SIMDIR)] ? $::env(CEDAR_SIMDIR) : "build/sim"}]
     file mkdir $d

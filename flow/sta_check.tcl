@@ -14,8 +14,8 @@ set prev d
 set i 0
 foreach cell $env(CEDAR_CELLS) {
     set info [cellinfo $cell]
-    set a ""
-    foreach k {reset set} { if {[dict exists $info $k]} { set a ", .[dict get $info $k](rst_n)" } }
+    lassign [asyncpin $info] apin
+    set a [expr {$apin ne "" ? ", .$apin\(rst_n)" : ""}]
     set c [dict get $info clock]; set d [dict get $info data]; set q [dict get $info output]
     append v "  wire n${i}a, n${i}b;\n"
     append v "  $cell r${i}a (.$c\(clk), .$d\($prev), .$q\(n${i}a)$a);\n"
@@ -39,11 +39,11 @@ foreach cell $env(CEDAR_CELLS) {
     puts "sta: path through $cell"
     report_checks -path_delay max -from [get_pins r${i}a/[dict get $info clock]] -to [get_pins r${i}b/[dict get $info data]] -digits 4
     report_checks -path_delay min -from [get_pins r${i}a/[dict get $info clock]] -to [get_pins r${i}b/[dict get $info data]] -digits 4
-    foreach k {reset set} {
-        if {![dict exists $info $k]} continue
+    lassign [asyncpin $info] apin
+    if {$apin ne ""} {
         puts "sta: recovery and removal of $cell"
-        report_checks -path_delay max -to [get_pins r${i}b/[dict get $info $k]] -digits 4
-        report_checks -path_delay min -to [get_pins r${i}b/[dict get $info $k]] -digits 4
+        report_checks -path_delay max -to [get_pins r${i}b/$apin] -digits 4
+        report_checks -path_delay min -to [get_pins r${i}b/$apin] -digits 4
     }
     incr i
 }

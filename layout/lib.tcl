@@ -208,6 +208,10 @@ proc lay::chain {kind x0 spec} {
     return $out
 }
 proc lay::snapgrid {x} { expr {round($x / $::rules::grid) * $::rules::grid} }
+# the first met2 track column (a pin's on-grid access) at or right of x
+proc lay::trackright {x} {
+    snapgrid [expr {$::rules::trk_x0 + ceil(($x - $::rules::trk_x0) / $::rules::trk_dx) * $::rules::trk_dx}]
+}
 proc lay::nodex {el auto} {
     set x [lindex $el 2]
     expr {$x eq "" || $x eq "-" ? $auto : $x}

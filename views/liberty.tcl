@@ -112,8 +112,8 @@ proc cellgroup {cell ch} {
     set ttype [expr {$rise ? "rising_edge" : "falling_edge"}]
     set cedge [expr {$rise ? "rising" : "falling"}]
     # an active-low asynchronous clear (reset) or preset (set) pin
-    set apin ""
-    foreach {k group} {reset clear set preset} { if {[info exists $k]} { set apin [set $k]; set agroup $group } }
+    lassign [asyncpin [dict get $::library $cell]] apin aval
+    set agroup [expr {$aval eq 1 ? "preset" : "clear"}]
     # the states leakage was measured in: Q and D equal, the clock active or
     # idle, the asynchronous pin inactive
     set act [expr {$rise ? $clock : "!$clock"}]

@@ -112,8 +112,7 @@ proc draw::cedar_pdff_2 {} {
     # Q: the strap at the first Q contact widened onto the met2 column right of it,
     # covering the met1 tracks from y 0.85 to 2.21 (0.51 is under Y's met1)
     set q [lindex $qx 0]
-    set qc [expr {$::rules::trk_x0 + ceil(($q - $::rules::trk_x0) / $::rules::trk_dx) * $::rules::trk_dx}]
-    set qc [lay::snapgrid $qc]
+    set qc [lay::trackright $q]
     lay::rect locali [expr {$q - 0.085}] 0.425 [expr {$qc + 0.085}] 2.295
     lay::pin Q   locali [expr {$q - 0.085}] 0.425 [expr {$qc + 0.085}] 2.295 output signal
 }

@@ -43,7 +43,7 @@ foreach {k - - -} $::corners {
     check "OpenSTA reads cedar__$k and times every cell" 1 sta_clean build/sta/$k.rpt $cells
     foreach cell $cells {
         set i [cellinfo $cell]
-        if {[dict exists $i reset] || [dict exists $i set]} { check "OpenSTA times $cell's recovery and removal at $k" 1 sta_async build/sta/$k.rpt $cell }
+        if {[llength [asyncpin $i]]} { check "OpenSTA times $cell's recovery and removal at $k" 1 sta_async build/sta/$k.rpt $cell }
     }
     foreach cell $cells { check "cells/$cell/${cell}__$k.lib up to date" 1 current cells/$cell/${cell}__$k.lib }
 }
@@ -60,7 +60,7 @@ check "OpenSTA setup check at tt, constraint arcs removed" 0 sta_negative_setup 
 foreach cell $cells {
     check "$cell tt Liberty has a negative setup, constraint arcs removed" 0 lib_negative_setup build/damage/unconstrained/${cell}__tt_025C_1v80.lib
     set i [cellinfo $cell]
-    if {[dict exists $i reset] || [dict exists $i set]} {
+    if {[llength [asyncpin $i]]} {
         check "OpenSTA times $cell's recovery and removal, constraint arcs removed" 0 sta_async build/damage/sta/tt_025C_1v80.rpt $cell
     }
 }

@@ -25,8 +25,8 @@ if {$mode eq "cedar"} {
         if {[dict get $i kind] ne "ff"} { puts stderr "regs: $cell is of kind [dict get $i kind]: no rule to use it in the block"; exit 1 }
         set d [dict get $i data]; set q [dict get $i output]
         if {[llength $d] != [llength $q]} { puts stderr "regs: $cell has [llength $d] data and [llength $q] output pins"; exit 1 }
-        set a ""
-        foreach k {reset set} { if {[dict exists $i $k]} { set a ", .[dict get $i $k](rst_n)" } }
+        lassign [asyncpin $i] apin
+        set a [expr {$apin ne "" ? ", .$apin\(rst_n)" : ""}]
         lappend flops [list $cell [dict get $i clock] $d $q $a]
     }
     if {![llength $flops]} { puts stderr "regs: no cedar cell in cells/library.tcl"; exit 1 }
