@@ -4,7 +4,9 @@
 
 SHELL   := /bin/bash
 CELLS   := $(sort $(notdir $(wildcard cells/cedar_*)))
-CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+# the library's corners, and the kit corners only the goals probe (char/corners.tcl)
+CORNERS       := $(shell tclsh char/corners.tcl library)
+PROBE_CORNERS := $(shell tclsh char/corners.tcl probe)
 B       := build
 MAGIC   := flow/magic.sh
 JOBS    ?= $(shell nproc)
@@ -34,7 +36,18 @@ ifneq ($(.SHELLSTATUS),0)
   $(error cells/library.tcl has no entry for a cell in cells/)
 endif
 ref_of = $(patsubst $(1):%,%,$(filter $(1):%,$(REFS)))
-KIT    := $(sort $(foreach p,$(REFS),$(lastword $(subst :, ,$(p)))))
+KIT_REFS := $(sort $(foreach p,$(REFS),$(lastword $(subst :, ,$(p)))))
+
+# the process kit: PDK names it and PDK_ROOT holds it, read in tech/kit.tcl
+# alone. A missing kit stops make here, before any step has run or written.
+ifneq ($(MAKECMDGOALS),clean)
+  KIT_DIR := $(shell tclsh tech/kit.tcl)
+  ifneq ($(.SHELLSTATUS),0)
+    $(error no kit (tech/kit.tcl says why, above): nothing was built)
+  endif
+endif
+KIT_HD  := $(KIT_DIR)/libs.ref/sky130_fd_sc_hd
+KIT_GDS := $(KIT_HD)/gds/sky130_fd_sc_hd.gds
 
 # Fragments in mk/ add views (VIEWS), targets the checks read (TEST_TARGETS)
 # and their own rules.
@@ -46,11 +59,10 @@ all: views
 
 views: $(VIEWS)
 
-TOOLS := magic netgen klayout ngspice iverilog vvp tclsh sta openroad
+# the tools no Debian package gives here (.ci/deps), and tclsh
+TOOLS := tclsh $(shell awk '$$1 == "tool" { print $$2 }' .ci/deps)
 check-env:
-	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: point it at the directory holding sky130A" >&2; exit 2; }
-	@test -d "$$PDK_ROOT/sky130A" || { echo "no sky130A under PDK_ROOT=$$PDK_ROOT" >&2; exit 2; }
-	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "$$t is not on PATH (see README, Tools)" >&2; exit 2; }; done
+	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "$$t is not on PATH (see README, Dependencies)" >&2; exit 2; }; done
 
 # the kit's ngspice models, trimmed to the devices cells use
 $(MODELS): char/models.tcl | check-env
@@ -121,10 +133,11 @@ $(B)/damage/swap/$(1)/capture.rpt: $(B)/damage/swap/$(1)/$(1).pex.spice cells/$(
 	@test -s $$@
 
 $(B)/$(1)/$(1).png: $(B)/$(1)/$(1).gds flow/png.py
-	klayout -zz -r flow/png.py -rd gds=$$< -rd cell=$(1) -rd out=$$@
+	flow/klayout.sh -zz -r flow/png.py -rd gds=$$< -rd cell=$(1) -rd out=$$@
 
 cells/$(1)/$(1).md: $(B)/$(1)/$(1).png $(foreach k,$(CORNERS),$(B)/$(1)/meas_$(k).tcl) \
-		$(foreach k,$(CORNERS),$(B)/kit/$(call ref_of,$(1))/meas_$(k).tcl) char/report.tcl $(B)/$(1)/lvs.rpt $(B)/$(1)/klayout.rpt
+		$(foreach k,$(CORNERS),$(B)/kit/$(call ref_of,$(1))/meas_$(k).tcl) $(foreach k,$(PROBE_CORNERS),$(B)/$(1)/capture_$(k).rpt) \
+		char/report.tcl char/goals.tcl $(B)/$(1)/lvs.rpt $(B)/$(1)/klayout.rpt
 	tclsh char/report.tcl $(1) $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
@@ -142,10 +155,10 @@ $(B)/kit/$(1)/sky130_fd_sc_hd__$(1).pex.spice: $(B)/kit/$(1)/sky130_fd_sc_hd__$(
 $(B)/kit/$(1)/meas_%.tcl: $(B)/kit/$(1)/sky130_fd_sc_hd__$(1).pex.spice char/measure.tcl $(CHAR_SRC)
 	tclsh char/measure.tcl sky130_fd_sc_hd__$(1) $$* $$< $(B)/kit/$(1)/sky130_fd_sc_hd__$(1).mag $$@
 endef
-$(foreach k,$(KIT),$(eval $(call KIT_RULES,$(k))))
+$(foreach k,$(KIT_REFS),$(eval $(call KIT_RULES,$(k))))
 
 layout:  $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
-sim:     $(foreach c,$(CELLS),$(foreach k,$(SIM_CORNERS),$(B)/$(c)/capture_$(k).rpt) \
+sim:     $(foreach c,$(CELLS),$(foreach k,$(SIM_CORNERS) $(PROBE_CORNERS),$(B)/$(c)/capture_$(k).rpt) \
            $(foreach k,$(CORNERS),$(B)/$(c)/maxcap_$(k).rpt))
 damage:  $(foreach c,$(CELLS),$(B)/damage/li_spacing/$(c)/klayout.rpt $(B)/damage/swap/$(c)/lvs.rpt $(B)/damage/swap/$(c)/capture.rpt)
 drc:     $(foreach c,$(CELLS),$(B)/$(c)/drc.rpt $(B)/$(c)/klayout.rpt)

@@ -16,10 +16,9 @@ set unused {continuous/models_bjt.spice continuous/models_diodes.spice
 
 lassign $argv out
 if {[llength $argv] != 1} { puts stderr "usage: models.tcl out.lib"; exit 2 }
-if {![info exists env(PDK_ROOT)]} { puts stderr "models: PDK_ROOT is not set: point it at the directory holding sky130A"; exit 2 }
-set dir $env(PDK_ROOT)/sky130A/libs.tech/combined
-set lib $dir/sky130.lib.spice
-if {![file exists $lib]} { puts stderr "models: no combined ngspice library $lib"; exit 2 }
+source [file join [file dirname [info script]] .. tech kit.tcl]
+if {[catch {kit::path libs.tech/combined/sky130.lib.spice} lib]} { puts stderr "models: $lib"; exit 2 }
+set dir [file dirname $lib]
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 
 # the device subcircuits, verbatim

@@ -4,31 +4,12 @@
 # driven by the same bench in the same run). Writes a short markdown report.
 # usage: tclsh char/report.tcl <cell> <out.md>
 set here [file dirname [info script]]
-source [file join $here flop.tcl]
+source [file join $here goals.tcl]
 lassign $argv cell out
 if {[llength $argv] != 2} { puts stderr "usage: report.tcl cell out.md"; exit 2 }
 set info [cellinfo $cell]
 set ref [dict get $info ref]
 
-proc load {file} {
-    if {![file exists $file]} { puts stderr "report: no results $file (run make measure)"; exit 2 }
-    set f [open $file]; set d [read $f]; close $f
-    return $d
-}
-# Derived figures: worst cases over the two data/output edges.
-proc figures {m} {
-    set tcq [expr {max([dict get $m tcq_rise], [dict get $m tcq_fall])}]
-    set tcqmin [expr {min([dict get $m tcq_rise], [dict get $m tcq_fall])}]
-    set su [expr {max([dict get $m setup_rise], [dict get $m setup_fall])}]
-    set h [expr {max([dict get $m hold_rise], [dict get $m hold_fall])}]
-    # Tsu + Tcq per data edge: a rising D gives a rising Q
-    set sum [expr {max([dict get $m setup_rise] + [dict get $m tcq_rise], [dict get $m setup_fall] + [dict get $m tcq_fall])}]
-    set idle [expr {([dict get $m energy_idle0] + [dict get $m energy_idle1]) / 2}]
-    set f [dict create tcq $tcq setup $su hold $h sum $sum dmin [expr {$h - $tcqmin}] \
-        etog [dict get $m energy_toggle] eidle $idle leak [dict get $m leakage] area [dict get $m area]]
-    foreach k {recovery removal async_delay} { if {[dict exists $m $k]} { dict set f $k [dict get $m $k] } }
-    return $f
-}
 set rows {
     tcq   "Tcq, worst of Q rise/fall (ps)"      1e12 %.0f
     setup "setup, worst of D rise/fall (ps)"    1e12 %.0f
@@ -66,11 +47,9 @@ append md "models (libs.tech/combined), same bench: input transition 60 ps (10-9
 append md "5 fF, setup and hold by search to a 10% Tcq push-out[expr {$apin ne "" ? " (recovery likewise; removal: the edge leaves Q as $apin set it)" : ""}].\n"
 lassign [asyncpin [dict get $::kitcells $ref]] rpin
 if {$rpin ne "" && $apin eq ""} { append md "$ref's $rpin is held inactive (high) throughout.\n" }
-set fig {}
 foreach {k sec v t} $::corners {
-    set a [figures [load build/$cell/meas_$k.tcl]]
-    set b [figures [load build/kit/$ref/meas_$k.tcl]]
-    dict set fig $k [list $a $b]
+    if {[catch {list [goals::measured $cell $k] [goals::measured kit/$ref $k]} ab]} { puts stderr "report: $ab"; exit 2 }
+    lassign $ab a b
     append md "\n## $k\n\n| | $cell | $ref | ratio |\n|---|---:|---:|---:|\n"
     foreach {key label scale fmt} $rows {
         set x [dict get $a $key]; set y [dict get $b $key]
@@ -79,19 +58,13 @@ foreach {k sec v t} $::corners {
         append md "| $label | [format $fmt [expr {$x*$scale}]] | [format $fmt [expr {$y*$scale}]] | $r |\n"
     }
 }
+# the goals of char/goals.tcl; each one missed is a row of docs/unmet.md
 append md "\n## Targets\n\n"
-foreach k {tt_025C_1v80 ss_100C_1v60} {
-    lassign [dict get $fig $k] a b
-    set r [expr {[dict get $a sum] / [dict get $b sum]}]
-    append md [format "- Tsu+Tcq at %s: %.2f x %s's (target <= 0.60): %s\n" $k $r $ref [expr {$r <= 0.60 ? "met" : "**missed**"}]]
+if {[catch {goals::evaluate $cell} goals]} { puts stderr "report: $goals"; exit 2 }
+foreach g $goals {
+    dict with g {}
+    append md "- $figure: $measured (goal $goal): [expr {$met ? "met" : "**missed** (docs/unmet.md)"}]\n"
 }
-lassign [dict get $fig tt_025C_1v80] a b
-set r [expr {[dict get $a area] / [dict get $b area]}]
-append md [format "- area: %.2f um2, %.2f x %s's (target <= 1): %s\n" [dict get $a area] $r $ref [expr {$r <= 1.0 ? "met" : "**missed**"}]]
-set r [expr {[dict get $a eidle] / [dict get $b eidle]}]
-append md [format "- energy per cycle with D idle at tt: %.2f x %s's (target <= 1): %s\n" $r $ref [expr {$r <= 1.0 ? "met" : "**missed**"}]]
-set s [dict get $a setup]
-append md [format "- setup time at tt: %.0f ps, %s\n" [expr {$s*1e12}] [expr {$s < 0 ? "negative" : "**not negative**"}]]
 
 file mkdir [file dirname $out]
 set f [open $out.tmp w]; puts -nonewline $f $md; close $f

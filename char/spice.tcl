@@ -1,5 +1,5 @@
 # ngspice driver: write decks, run them (several at once), read .meas results.
-# Decks run in a work folder holding the .spiceinit the sky130 models want.
+# Each ngspice runs in a folder of its own holding its .spiceinit (spice::rundir).
 source [file join [file dirname [info script]] corners.tcl]
 
 namespace eval spice {
@@ -74,16 +74,24 @@ proc spice::alterpwl {name points} {
     return "alter @v$name\[pwl\] = \[ [join [lmap x $points {format %.6e $x}]] \]\n"
 }
 
-proc spice::workdir {} {
-    set d [expr {[info exists ::env(CEDAR_SIMDIR)] ? $::env(CEDAR_SIMDIR) : "build/sim"}]
+# A new folder for one ngspice run, under $CEDAR_SIMDIR (default build/sim),
+# holding the .spiceinit the sky130 models want, with num_threads=1 (one
+# thread per run: OMP_NUM_THREADS alone does not do it). One folder per run,
+# so that runs side by side (this bench's, other make jobs') share no files.
+# ngspice runs there with HOME set to it too: it reads ~/.ngspice_history,
+# ~/.inputrc and ~/.terminfo and a session writes ~/.ngspice_history, and a
+# run must leave the user's HOME alone (CI runs with an empty one).
+# The caller removes it when ngspice ended well; a failed run's stays to read.
+proc spice::rundir {} {
+    variable seq
+    set base [expr {[info exists ::env(CEDAR_SIMDIR)] ? $::env(CEDAR_SIMDIR) : "build/sim"}]
+    set d [file normalize [file join $base run[pid]_[incr seq]]]
+    file delete -force $d
     file mkdir $d
-    set init [file join $d .spiceinit]
-    if {![file exists $init]} {
-        set f [open $init w]
-        puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-        close $f
-    }
-    return [file normalize $d]
+    set f [open [file join $d .spiceinit] w]
+    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $f
+    return $d
 }
 
 # Run decks (a list of deck texts), `jobs` at a time. Returns one dict of
@@ -91,55 +99,59 @@ proc spice::workdir {} {
 # absent from its dict.
 proc spice::runall {decks} {
     variable jobs
-    variable seq
-    set dir [workdir]
-    set files {}
+    set dirs {}
     foreach d $decks {
-        set f [file join $dir "deck[pid]_[incr seq].sp"]
-        set h [open $f w]; puts $h $d; close $h
-        lappend files $f
+        set dir [rundir]
+        set h [open [file join $dir deck.sp] w]; puts $h $d; close $h
+        lappend dirs $dir
     }
-    set results [lrepeat [llength $files] {}]
     set next 0
     set running 0
     set ::spice::done {}
-    while {$next < [llength $files] || $running > 0} {
-        while {$running < $jobs && $next < [llength $files]} {
-            set f [lindex $files $next]
-            set cmd "cd [list $dir] && OMP_NUM_THREADS=1 exec ngspice -b [list [file tail $f]]"
+    while {$next < [llength $dirs] || $running > 0} {
+        while {$running < $jobs && $next < [llength $dirs]} {
+            set dir [lindex $dirs $next]
+            set cmd "cd [list $dir] && HOME=[list $dir] OMP_NUM_THREADS=1 exec ngspice -b deck.sp"
             set p [open |[list sh -c $cmd 2>@1] r]
             fconfigure $p -blocking 0
             set ::spice::out($p) ""
-            fileevent $p readable [list spice::collect $p $next]
+            fileevent $p readable [list spice::collect $p $next $dir]
             incr next; incr running
         }
         vwait ::spice::done
         incr running -1
     }
-    foreach f $files { file delete $f }
-    set i 0
-    foreach f $files {
-        lset results $i $::spice::res($i)
+    set results {}
+    set err ""
+    for {set i 0} {$i < [llength $dirs]} {incr i} {
+        lassign $::spice::res($i) status r
         unset ::spice::res($i)
-        incr i
+        if {$status eq "error" && $err eq ""} { set err $r }
+        lappend results $r
     }
+    if {$err ne ""} { error $err }
     return $results
 }
-proc spice::collect {p i} {
+proc spice::collect {p i dir} {
     append ::spice::out($p) [read $p]
     if {![eof $p]} return
     fconfigure $p -blocking 1
     set failed [catch {close $p} err]
     set log $::spice::out($p)
     unset ::spice::out($p)
+    # a failure is raised by runall once its runs ended: an error raised here,
+    # in an event handler, would leave runall waiting for ever
     if {$failed && ![regexp {\n\s*\w+\s+=\s+\S} $log]} {
-        error "ngspice failed: [join [lrange [split $log \n] end-8 end] \n]"
+        set ::spice::res($i) [list error "ngspice failed in $dir: [join [lrange [split $log \n] end-8 end] \n]"]
+        set ::spice::done $i
+        return
     }
+    if {!$failed} { file delete -force $dir }
     set r {}
     foreach line [split $log \n] {
         if {[regexp {^\s*([A-Za-z_][\w]*)\s+=\s+([-+0-9.eE]+)} $line - k v]} { dict set r [string tolower $k] $v }
     }
-    set ::spice::res($i) $r
+    set ::spice::res($i) [list ok $r]
     set ::spice::done $i
 }
 proc spice::run {deck} { lindex [runall [list $deck]] 0 }
@@ -189,22 +201,21 @@ proc spice::taskbody {t l} {
 # Open a session on a circuit (deck text without analysis or .end); waits for
 # a free slot.
 proc spice::session {circuit} {
-    variable open; variable queue; variable jobs; variable seq
+    variable open; variable queue; variable jobs
     while {$open >= $jobs} {
         lappend queue [info coroutine]
         yield
     }
     incr open
-    set dir [workdir]
-    set f [file join $dir "circ[pid]_[incr seq].sp"]
-    set h [open $f w]; puts $h "$circuit\n.end"; close $h
-    set cmd "cd [list $dir] && OMP_NUM_THREADS=1 exec ngspice -p"
+    set dir [rundir]
+    set h [open [file join $dir circuit.sp] w]; puts $h "$circuit\n.end"; close $h
+    set cmd "cd [list $dir] && HOME=[list $dir] OMP_NUM_THREADS=1 exec ngspice -p"
     set p [open |[list sh -c $cmd 2>@1] r+]
     fconfigure $p -blocking 0 -buffering line
     variable sess
-    set sess($p) [dict create file $f coro "" out "" n 0]
+    set sess($p) [dict create dir $dir coro "" out "" n 0]
     fileevent $p readable [list spice::sessread $p]
-    ask $p "source [file tail $f]"
+    ask $p "source circuit.sp"
     return $p
 }
 
@@ -244,10 +255,14 @@ proc spice::sessread {p} {
 }
 proc spice::endsession {p} {
     variable sess; variable open; variable queue
-    catch { puts $p "quit"; flush $p }
+    # ngspice that ended before it was told to quit failed, whatever its status
+    set early [eof $p]
+    fileevent $p readable {}
     fconfigure $p -blocking 1
-    catch {::close $p}
-    file delete [dict get $sess($p) file]
+    # read what ngspice prints on quitting: closing unread would end it by
+    # SIGPIPE, and its exit status would not say whether the run ended well
+    catch { puts $p "quit"; chan close $p write; read $p }
+    if {![catch {::close $p}] && !$early} { file delete -force [dict get $sess($p) dir] }
     unset sess($p)
     incr open -1
     if {[llength $queue]} {

@@ -9,8 +9,8 @@ set kit sky130_fd_sc_hd
 if {![file exists $dir/$cell.mag]} { puts stderr "arrays: no layout $dir/$cell.mag"; exit 2 }
 # kit cells from the kit's GDS, kept as drawn (the arrays are written back
 # with them unchanged)
-set kitgds $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
-if {![file exists $kitgds]} { puts stderr "arrays: no kit GDS $kitgds"; exit 2 }
+source [file join [file dirname [info script]] .. tech kit.tcl]
+if {[catch {kit::path libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds} kitgds]} { puts stderr "arrays: $kitgds"; exit 2 }
 gds readonly true
 gds rescale false
 gds read $kitgds

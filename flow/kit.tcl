@@ -2,8 +2,8 @@
 # or netlists) into build/, for extraction beside cedar's own cells.
 # Env: CEDAR_KIT_CELLS (names without the library prefix), CEDAR_OUT.
 set out $env(CEDAR_OUT)
-set gds $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
-if {![file exists $gds]} { puts stderr "kit: no kit GDS at $gds"; exit 2 }
+source [file join [file dirname [info script]] .. tech kit.tcl]
+if {[catch {kit::path libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds} gds]} { puts stderr "kit: $gds"; exit 2 }
 file mkdir $out
 cd $out
 gds readonly true

@@ -1,14 +1,14 @@
 #!/usr/bin/env tclsh
-# The kit's KLayout deck (sky130A_mr.drc, FEOL + BEOL + off-grid) on a GDS.
+# The kit's KLayout deck (<kit>_mr.drc, FEOL + BEOL + off-grid) on a GDS.
 # usage: tclsh flow/klayout_drc.tcl <gds> <topcell> <report.lyrdb>
 # Prints "klayout: <top> <count>" and exits 1 when the count is not zero.
 lassign $argv gds top report
-if {![info exists ::env(PDK_ROOT)]} { puts stderr "klayout_drc: PDK_ROOT is not set"; exit 2 }
+source [file join [file dirname [info script]] .. tech kit.tcl]
+if {[catch {kit::path libs.tech/klayout/drc/{PDK}_mr.drc} deck]} { puts stderr "klayout_drc: $deck"; exit 2 }
 if {![file exists $gds]} { puts stderr "klayout_drc: no file $gds"; exit 2 }
-set deck $::env(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 set report [file normalize $report]
 file delete -force $report
-if {[catch {exec klayout -b -r $deck -rd input=[file normalize $gds] -rd top_cell=$top \
+if {[catch {exec [file join [file dirname [info script]] klayout.sh] -b -r $deck -rd input=[file normalize $gds] -rd top_cell=$top \
         -rd report=$report -rd feol=1 -rd beol=1 -rd offgrid=1 2>@1} log]} {
     puts stderr "klayout_drc: klayout failed: [lindex [split $log \n] end]"; exit 2
 }

@@ -6,8 +6,8 @@
 # Prints "lvs: <cell> match" or "lvs: <cell> MISMATCH: <why>"; exits 0 / 1.
 lassign $argv lay ref cell out
 foreach f [list $lay $ref] { if {![file exists $f]} { puts stderr "lvs: no file $f"; exit 2 } }
-if {![info exists ::env(PDK_ROOT)]} { puts stderr "lvs: PDK_ROOT is not set"; exit 2 }
-set setup $::env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+source [file join [file dirname [info script]] .. tech kit.tcl]
+if {[catch {kit::path libs.tech/netgen/{PDK}_setup.tcl} setup]} { puts stderr "lvs: $setup"; exit 2 }
 file mkdir $out
 set rpt [file join $out $cell.lvs.out]
 set json [file rootname $rpt].json

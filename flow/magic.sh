@@ -1,11 +1,10 @@
 #!/bin/sh
-# Run a Magic Tcl script in batch with the sky130A set-up: magic.sh script.tcl
+# Run a Magic Tcl script in batch with the kit's set-up: magic.sh script.tcl
 # File locking is off: parallel make steps read the same .mag at once, and a
 # cell Magic opens read-only because another process holds its lock is written
 # differently (lef write drops its header).
-: "${PDK_ROOT:?PDK_ROOT is not set: point it at the directory holding sky130A}"
-rc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-[ -f "$rc" ] || { echo "magic.sh: no $rc (is PDK_ROOT right?)" >&2; exit 2; }
+here=$(dirname "$(readlink -f "$0")")
+rc=$(tclsh "$here/../tech/kit.tcl" 'libs.tech/magic/{PDK}.magicrc') || exit 2
 [ -f "$1" ] || { echo "magic.sh: no script $1" >&2; exit 2; }
 wrap=$(mktemp "${TMPDIR:-/tmp}/cedar_magic.XXXXXX.tcl") || exit 2
 trap 'rm -f "$wrap"' EXIT

@@ -11,8 +11,8 @@ set lef $::env(CEDAR_LEF)
 if {[info exists ::env(CEDAR_TLEF)]} {
     set tlef $::env(CEDAR_TLEF)
 } else {
-    if {![info exists ::env(PDK_ROOT)]} { puts stderr "openroad_read: PDK_ROOT is not set"; exit 2 }
-    set tlef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+    source [file join [file dirname [info script]] .. tech kit.tcl]
+    if {[catch {kit::path libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef} tlef]} { puts stderr "openroad_read: $tlef"; exit 2 }
 }
 foreach f [list $tlef $lef] {
     if {![file exists $f]} { puts stderr "openroad_read: no file $f"; exit 2 }

@@ -198,9 +198,9 @@ proc signal_pins {m} {
 
 # ---- command line
 set tlef ""; set tracksfile ""; set min 2; set kitlef ""; set kitcells {}; set lefs {}
-if {[info exists env(PDK_ROOT)]} {
-    set tlef $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
-}
+source [file join [file dirname [info script]] .. tech kit.tcl]
+catch {kit::path libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef} tlef
+if {![file exists $tlef]} { set tlef "" }
 if {[info exists env(FLOW_HOME)]} { set tracksfile $env(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl }
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
@@ -212,7 +212,7 @@ for {set i 0} {$i < $argc} {incr i} {
         default { lappend lefs $a }
     }
 }
-if {$tlef eq ""} { die "no technology LEF: set PDK_ROOT or give -tlef" }
+if {$tlef eq ""} { die "no technology LEF: set PDK_ROOT (and PDK) or give -tlef" }
 if {$tracksfile eq ""} { die "no make_tracks.tcl: set FLOW_HOME or give -tracks" }
 if {![llength $lefs]} { die "usage: pinaccess.tcl ?-tlef F? ?-tracks F? ?-min N? ?-kit LEF CELL,..? LEF..." }
 set tech [read_tech $tlef]

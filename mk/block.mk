@@ -21,8 +21,7 @@ BLOCK_CI     := cedar_u$(BLOCK_UTIL)
 BLOCK_RES     = $(BB)/orfs/results/sky130hd/$(BLOCK_TOP)/$(1)
 BLOCK_LOGS    = $(BB)/orfs/logs/sky130hd/$(BLOCK_TOP)/$(1)
 BLOCK_CORNERS := tt_025C_1v80 ss_100C_1v60
-KIT_LIBDIR    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-KIT_GDS       = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+KIT_LIBDIR    = $(KIT_HD)/lib
 BLOCK_TLEF    = $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 CEDAR_GDS    := $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 CEDAR_CDL    := $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
@@ -56,12 +55,15 @@ $(BB)/regs_%.v: tests/cases/block/regs.tcl cells/library.tcl
 # one ORFS run: $(1) flops, $(2) utilisation, $(3) route (the sweep) or final
 # (through extraction, for sign-off). The marker is written even when the flow
 # stops, so the sweep records the failure; the log ends with the time taken.
+# HOME is a folder of the run's own: yosys writes its history there and reads
+# ~/.inputrc, yosys-abc ~/.abc.rc.
 define BLOCK_RUN
 $(BB)/runs/$(1)_u$(2).$(3): $(BB)/regs_$(1).v $(BLOCK_SRC) | check-env check-flow
 	@mkdir -p $(BB)/runs
-	rm -rf $(foreach d,results logs reports objects,$(BB)/orfs/$(d)/sky130hd/$(BLOCK_TOP)/$(1)_u$(2))
+	rm -rf $(foreach d,results logs reports objects,$(BB)/orfs/$(d)/sky130hd/$(BLOCK_TOP)/$(1)_u$(2)) $(BB)/runs/$(1)_u$(2).$(3).home
+	@mkdir -p $(BB)/runs/$(1)_u$(2).$(3).home
 	@start=$$$$(date +%s); \
-	  $(ORFS) BLOCK_FLOPS=$(1) BLOCK_UTIL=$(2) \
+	  HOME=$(abspath $(BB)/runs/$(1)_u$(2).$(3).home) $(ORFS) BLOCK_FLOPS=$(1) BLOCK_UTIL=$(2) \
 	    $(if $(filter final,$(3)),$(abspath $(call BLOCK_LOGS,$(1)_u$(2)))/6_report.log,route) \
 	    > $(BB)/runs/$(1)_u$(2).$(3).log 2>&1; rc=$$$$?; \
 	  echo "orfs: exit $$$$rc seconds $$$$(( $$$$(date +%s) - start ))" | tee -a $(BB)/runs/$(1)_u$(2).$(3).log

@@ -4,7 +4,7 @@
 # `make pinaccess` prints the report and fails naming the cell and pin; the
 # report itself is always written, for the checks to read.
 PINACCESS_KIT  := dfxtp_1,nand2_1,inv_1
-PINACCESS_ARGS  = -tlef $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef \
+PINACCESS_ARGS  = -tlef $(KIT_HD)/techlef/sky130_fd_sc_hd__nom.tlef \
                   -tracks $(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl
 PINACCESS_LEFS := $(foreach c,$(CELLS),cells/$(c)/$(c).lef)
 TEST_TARGETS   += $(B)/pinaccess.rpt $(B)/damage/pinaccess/pinaccess.rpt
@@ -18,7 +18,7 @@ $(B)/pinaccess.rpt: $(PINACCESS_LEFS) flow/pinaccess.tcl | check-env
 	@test -n "$$FLOW_HOME" || { echo "FLOW_HOME is not set: point it at OpenROAD-flow-scripts/flow" >&2; exit 2; }
 	@mkdir -p $(@D)
 	tclsh flow/pinaccess.tcl $(PINACCESS_ARGS) \
-	  -kit $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef $(PINACCESS_KIT) \
+	  -kit $(KIT_HD)/lef/sky130_fd_sc_hd.lef $(PINACCESS_KIT) \
 	  $(PINACCESS_LEFS) > $@ 2>&1 || true
 	@grep -q "^pinaccess: \(PASS\|FAIL\)" $@ || { cat $@; rm -f $@; exit 1; }
 

@@ -26,15 +26,18 @@ export ADDITIONAL_LIBS = $(foreach c,$(CEDAR_CELLS),$(CEDAR_ROOT)/cells/$(c)/$(c
 export ADDITIONAL_GDS  = $(foreach c,$(CEDAR_CELLS),$(CEDAR_ROOT)/build/$(c)/$(c).gds)
 
 export CORE_UTILIZATION = $(BLOCK_UTIL)
+# the detailed router's seed, fixed: the same routing on every run
+export OR_SEED = 1
 # the placer's target density follows the utilisation: its lower bound plus a
 # margin for the buffers timing repair adds
 export PLACE_DENSITY_LB_ADDON ?= 0.10
 
 # timing is repaired at tt and ss at once (setup and hold, both corners); the
-# platform's tt Liberty and the kit's ss Liberty where $PDK_ROOT holds it
+# platform's tt Liberty and the kit's ss Liberty (the kit: tech/kit.tcl)
+CEDAR_KIT_DIR      := $(shell tclsh $(CEDAR_ROOT)/tech/kit.tcl)
 export CORNERS      = tt ss
 export TT_LIB_FILES = $(LIB_FILES)
-export SS_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
+export SS_LIB_FILES = $(CEDAR_KIT_DIR)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
                       $(foreach c,$(CEDAR_CELLS),$(CEDAR_ROOT)/cells/$(c)/$(c)__ss_100C_1v60.lib)
 # routed parasitics differ from the global-route estimate the repair sees:
 # over-fix hold a little

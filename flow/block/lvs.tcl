@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # LVS of the routed block: netgen compares the netlist Magic extracted from the
 # merged GDS with the routed netlist (OpenROAD's Verilog with power pins), its
-# cells defined by the kit's SPICE from $PDK_ROOT (sky130_fd_pr__ devices, as
+# cells defined by the kit's SPICE (tech/kit.tcl) (sky130_fd_pr__ devices, as
 # Magic extracts them; the kit CDL's bare nfet_01v8 would not compare) and by
 # cedar's hand-written CDL. The verdict is read from netgen's JSON as in
 # flow/lvs.tcl: netgen says "match uniquely" even with property errors.
@@ -10,10 +10,11 @@
 set argv [lassign $argv lay ver top out]
 set cdls $argv
 foreach f [list $lay $ver {*}$cdls] { if {![file exists $f]} { puts "lvs: $top MISMATCH: no file $f"; exit 1 } }
-if {![info exists ::env(PDK_ROOT)]} { puts stderr "lvs: PDK_ROOT is not set"; exit 2 }
-set pdk $::env(PDK_ROOT)/sky130A
-set setup $pdk/libs.tech/netgen/sky130A_setup.tcl
-set kit $pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+source [file join [file dirname [info script]] .. .. tech kit.tcl]
+if {[catch {list [kit::path libs.tech/netgen/{PDK}_setup.tcl] [kit::path libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]} r]} {
+    puts stderr "lvs: $r"; exit 2
+}
+lassign $r setup kit
 file mkdir $out
 set rpt [file normalize [file join $out $top.lvs.out]]
 set json [file rootname $rpt].json

@@ -1,0 +1,157 @@
+# The goals each cell is judged by: the figure, its goal, how it is measured
+# and, for a miss, why. The datasheet's targets (char/report.tcl) and the one
+# list of figures not yet met (docs/unmet.md, char/unmet.tcl) are both made
+# here from the measurements in build/, so a figure that becomes met leaves
+# the list by itself.
+source [file join [file dirname [info script]] flop.tcl]
+source [file join [file dirname [info script]] .. tech kit.tcl]
+
+namespace eval goals {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # one entry per goal, in the datasheet's order:
+    #   figure   its name, as the datasheet and the list print it
+    #   kind     ratio:    key of the derived figures (goals::figures) at corner,
+    #                      over the kit reference's, at most `limit`
+    #            negative: key at corner below zero
+    #            load:     the cell's max_capacitance at least the kit
+    #                      reference's (its Liberty at corner)
+    #            capture:  the capture bench after extraction matches at corner
+    #   why      the reason of a miss; `cells` overrides it per cell
+    variable table {
+        tsq_tt {
+            figure "Tsu+Tcq at tt_025C_1v80" kind ratio key sum corner tt_025C_1v80 limit 0.60 unit ps scale 1e12 fmt %.0f
+            why "the pulse opens the latch later than the kit's master passes D"
+        }
+        tsq_ss {
+            figure "Tsu+Tcq at ss_100C_1v60" kind ratio key sum corner ss_100C_1v60 limit 0.60 unit ps scale 1e12 fmt %.0f
+            why "the pulse opens the latch later than the kit's master passes D"
+        }
+        area {
+            figure "area" kind ratio key area corner tt_025C_1v80 limit 1.00 unit um2 scale 1 fmt %.2f
+            why "each flop carries its own pulse generator (P1, P2, N1, N2, the NAND and its inverter): one site more than the kit flop; the shared generator of use case 2 spreads it over a bank"
+        }
+        energy {
+            figure "energy per cycle, D idle, at tt_025C_1v80" kind ratio key eidle corner tt_025C_1v80 limit 1.00 unit fJ scale 1e15 fmt %.1f
+            why "the generator switches at every clock edge whatever D does, and at every active edge its pass device (P2; N2 in the falling-edge cell) fights the device that holds W"
+        }
+        setup {
+            figure "setup at tt_025C_1v80" kind negative key setup corner tt_025C_1v80 unit ps scale 1e12 fmt %.0f
+            why "the pulse closes the latch before D has passed"
+        }
+        load {
+            figure "largest load on the output" kind load corner tt_025C_1v80
+            why "the keeper's feedback reads Q: a slow Q under a heavy load pulls the kept node back after the pulse (the cell's CDL says at which load captures fail); a keeper fed by its own inverter costs two devices and about two sites"
+            cells {
+                cedar_pdff_2 "Q must reach 90% of the rail within 0.9 periods at ff: captures hold to 155 fF at ff, and dfxtp_2 itself holds 187 fF on the same bench, not its Liberty's figure"
+                cedar_pdff_4 "Q must reach 90% of the rail within 0.9 periods at ff: captures hold to 290 fF at ff, and dfxtp_4 itself holds 362 fF on the same bench, not its Liberty's figure"
+            }
+        }
+        capture_ss_n40C {
+            figure "capture at ss_n40C_1v60" kind capture corner ss_n40C_1v60
+            why "at ss, -40 C, 1.60 V P2 (hvt, its gate at VGND) raises W to only about 0.72 V against N2, N1 never pulls Z down, and the pulse lasts until CLK falls: the latch is open while D changes (extracted, every rising-edge cell)"
+        }
+    }
+}
+
+proc goals::slurp {file} {
+    variable root
+    set f [file join $root $file]
+    if {![file exists $f]} { error "no measurement $file (made by make)" }
+    set h [open $f]; set t [read $h]; close $h
+    return $t
+}
+
+# Derived figures of one measurement (char/measure.tcl's dict): worst cases
+# over the two data and output edges.
+proc goals::figures {m} {
+    set tcq [expr {max([dict get $m tcq_rise], [dict get $m tcq_fall])}]
+    set tcqmin [expr {min([dict get $m tcq_rise], [dict get $m tcq_fall])}]
+    set su [expr {max([dict get $m setup_rise], [dict get $m setup_fall])}]
+    set h [expr {max([dict get $m hold_rise], [dict get $m hold_fall])}]
+    # Tsu + Tcq per data edge: a rising D gives a rising Q
+    set sum [expr {max([dict get $m setup_rise] + [dict get $m tcq_rise], [dict get $m setup_fall] + [dict get $m tcq_fall])}]
+    set idle [expr {([dict get $m energy_idle0] + [dict get $m energy_idle1]) / 2}]
+    set f [dict create tcq $tcq setup $su hold $h sum $sum dmin [expr {$h - $tcqmin}] \
+        etog [dict get $m energy_toggle] eidle $idle leak [dict get $m leakage] area [dict get $m area]]
+    foreach k {recovery removal async_delay} { if {[dict exists $m $k]} { dict set f $k [dict get $m $k] } }
+    return $f
+}
+proc goals::measured {cell corner} { figures [slurp build/$cell/meas_$corner.tcl] }
+
+# The max_capacitance of a kit cell's output in the kit's Liberty at a corner (pF).
+proc goals::kitmaxcap {ref pin corner} {
+    set lib [kit::path libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib]
+    set h [open $lib]; set t [read $h]; close $h
+    set at [string first "cell (\"sky130_fd_sc_hd__$ref\")" $t]
+    if {$at < 0} { error "no cell $ref in $lib" }
+    set at [string first "pin (\"$pin\")" $t $at]
+    set end [string first "cell (" $t [expr {$at + 1}]]
+    if {$at < 0 || ![regexp {max_capacitance : ([0-9.eE+-]+)} [string range $t $at $end] - c]} {
+        error "no max_capacitance of $ref's $pin in $lib"
+    }
+    return $c
+}
+
+# One goal of one cell from `m`, a dict of what it reads (see evaluate):
+# {figure goal measured value met why}, `value` the number judged.
+proc goals::judge {cell id m} {
+    variable table
+    set g [dict get $table $id]
+    set info [cellinfo $cell]
+    set ref [dict get $info ref]
+    dict with g {}
+    switch $kind {
+        ratio {
+            set a [dict get $m cell $key]; set b [dict get $m ref $key]
+            set value [expr {$a / $b}]
+            set goal [format "<= %.2f x %s's" $limit $ref]
+            set measured [format "%.2f x (%s against %s %s)" $value \
+                [format $fmt [expr {$a*$scale}]] [format $fmt [expr {$b*$scale}]] $unit]
+            set met [expr {$value <= $limit}]
+        }
+        negative {
+            set value [dict get $m cell $key]
+            set goal "< 0 $unit"
+            set measured "[format $fmt [expr {$value*$scale}]] $unit"
+            set met [expr {$value < 0}]
+        }
+        load {
+            set value [dict get $m maxcap]; set kitcap [dict get $m kitcap]
+            set goal [format ">= %.0f fF (%s's max_capacitance, kit Liberty %s)" [expr {$kitcap*1e3}] $ref $corner]
+            set measured [format "%.0f fF (max_capacitance, captures held at every corner)" [expr {$value*1e3}]]
+            set met [expr {$value >= $kitcap}]
+        }
+        capture {
+            set line [dict get $m capture]
+            if {![regexp {^capture: \S+ \S+ (\d+) bits.*: (match|MISMATCH)$} $line - n verdict]} {
+                error "$cell: no capture verdict at $corner: $line"
+            }
+            set value [expr {$verdict eq "match"}]
+            set goal "$n random bits captured after extraction"
+            set measured [expr {$value ? "captured" : "not captured (Q differs from the Verilog model)"}]
+            set met $value
+        }
+    }
+    if {[dict exists $g cells] && [dict exists [dict get $g cells] $cell]} { set why [dict get $g cells $cell] }
+    dict create figure $figure goal $goal measured $measured value $value met $met why $why
+}
+
+# Every goal of a cell, measured from build/: a list of judge's dicts.
+proc goals::evaluate {cell} {
+    variable table
+    set info [cellinfo $cell]
+    set ref [dict get $info ref]
+    set out {}
+    dict for {id g} $table {
+        set k [dict get $g corner]
+        set m {}
+        switch [dict get $g kind] {
+            ratio    { set m [dict create cell [measured $cell $k] ref [figures [slurp build/kit/$ref/meas_$k.tcl]]] }
+            negative { set m [dict create cell [measured $cell $k]] }
+            load     { set m [dict create maxcap [dict get $info maxcap] kitcap [kitmaxcap $ref [dict get $info output] $k]] }
+            capture  { set m [dict create capture [lindex [split [slurp build/$cell/capture_$k.rpt] \n] 0]] }
+        }
+        lappend out [judge $cell $id $m]
+    }
+    return $out
+}

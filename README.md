@@ -7,11 +7,31 @@ on the `unithd` site and signed off with the kit's own decks.
 
 ## Two commands
 
-On a fresh machine with the tools below and `PDK_ROOT` pointing at the folder
-that holds `sky130A` (and `FLOW_HOME` at OpenROAD-flow-scripts' `flow/`):
+On a fresh machine with the tools of "Dependencies" below, `PDK_ROOT` pointing
+at the folder that holds the kit and `FLOW_HOME` at OpenROAD-flow-scripts'
+`flow/`:
 
     make -j$(nproc)         # build every cell and every view
     make -j$(nproc) test    # run the checks CI runs; ends with "N passed, N failed"
+
+`bash .ci/run` is what CI runs: it installs the Debian packages of
+`.ci/deps` that are absent (`apt-get update` once, then only what is missing:
+a second run installs nothing), checks the tools that are not Debian packages
+here and stops naming any that is missing, then runs the test command. It needs
+nothing in `HOME` (CI runs it with `HOME` an empty folder).
+
+The kit is one variable: `PDK` names it (default `sky130A`) and `PDK_ROOT` is the
+folder that holds it; `tech/kit.tcl` alone reads them, and every script asks it
+for the kit's files. A kit that is not there (`make lvs PDK=nokit`, or
+`PDK_ROOT` an empty folder) and an unknown cell (`make lvs CELL=cedar_nocell`)
+stop `make` before any step runs, with a message naming it.
+
+Figures a cell does not yet meet are in one list, `docs/unmet.md`, made by
+`make` from the measurements and the goals (`char/goals.tcl`) and printed by
+`make test` before its last line. `make release` packs the library for a user
+(every cell's LEF, GDS, Verilog and datasheet, the merged Liberty of each
+corner, a README) into `build/release/cedar-<VERSION>.tar.gz`, and refuses,
+naming the rows, while that list holds a row.
 
 `make` draws each cell in Magic from its Tcl procedure, extracts it with
 parasitic R and C, characterises it at the three corners, measures it beside
@@ -23,6 +43,7 @@ its kit reference cell, and regenerates the committed views of every cell:
 | Liberty, per corner | `cells/<cell>/<cell>__<corner>.lib` | `char/nldm.tcl` (ngspice) and `views/liberty.tcl` |
 | Verilog with `specify` | `cells/<cell>/<cell>.v` | `views/verilog.tcl` from `cells/library.tcl` |
 | datasheet | `cells/<cell>/<cell>.md` | `char/measure.tcl` (cell and kit reference) and `char/report.tcl` |
+| figures not yet met | `docs/unmet.md` | `char/unmet.tcl` from the measurements and `char/goals.tcl` |
 
 and, in `build/` (ignored): GDS and `.mag` (`build/<cell>/`), extracted
 netlists, the layout picture `build/<cell>/<cell>.png`, the merged Liberty of
@@ -34,7 +55,7 @@ parameters, read where they lie, 3x faster to load).
 `make test` builds what the checks read, continuing past a failing step so
 that every check reports, then runs `tests/run.tcl` and `tests/checks/*.tcl`:
 
-- DRC: Magic `drc(full)` and the kit's KLayout deck `sky130A_mr.drc`, on the cell
+- DRC: Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`), on the cell
   between two `tapvpwrvgnd_1` and in an abutment array (the cell next to itself,
   `inv_1` and `dfxtp_1` on both sides, mirrored rows above and below sharing
   VPWR and VGND in other orders, taps in the rows; kit cells from the kit GDS,
@@ -58,6 +79,19 @@ that every check reports, then runs `tests/run.tcl` and `tests/checks/*.tcl`:
   `ADDITIONAL_LEFS/LIBS/GDS`), routing DRC, Magic and KLayout DRC of the merged
   GDS, netgen LVS against the routed netlist, OpenSTA at tt and ss with the
   routed parasitics. `make sweep` runs the utilisation sweep (not in CI).
+- the list of figures not yet met: current, naming every figure a datasheet
+  calls missed, each row backed by today's measurement, which misses the goal
+  the row states; each kind of goal judged just inside and just past its limit.
+  `make release` refuses while the list holds a row; from a list without rows
+  it packs every view.
+- bad input: `make lvs` with `PDK=nokit`, with `PDK_ROOT` an empty folder and
+  with `CELL=cedar_nocell`, each in a scratch copy of the tree, stops with an
+  exit code and a message naming the kit (and where it was looked for) or the
+  cell (and the cells there are), nothing written in `build/` or `cells/` (both
+  listed before and after).
+- `HOME`: one step (`make` of a capture bench's report from scratch) run with
+  `HOME` a new empty folder gives the normal run's output byte for byte, and
+  reads and writes nothing under `HOME` (strace).
 - the damage suite: each check also runs on a damaged copy in `build/damage/`
   and must fail there (a li1 spacing cut by 0.01 um, a node's only contact
   removed, an inner node cut, D and CLK swapped in the CDL and in the netlist,
@@ -65,30 +99,44 @@ that every check reports, then runs `tests/run.tcl` and `tests/checks/*.tcl`:
   without its constraint arcs, a Verilog model cut short, a LEF coordinate
   changed, a LEF pin moved off its shape, a LEF pin shrunk, an unknown site, a
   kit cell saved under a cedar name, and in the block a cedar cell moved onto a
-  kit cell, two wires crossed, a cedar cell replaced). One line per fault says
-  caught or missed.
+  kit cell, two wires crossed, a cedar cell replaced; the unmet list with a row
+  dropped or a met figure added; a Makefile without its kit or cell guard; a
+  release from a list with a row). One line per fault says caught or missed.
 
 One cell or one step: `make drc|lvs|pex|sim|measure|liberty|lef CELL=cedar_pdff_1`.
 
-## Tools
+## Dependencies
 
-Used where they lie; none of their files are copied in. On this project's
-machines they are all on `PATH` and the kit is at `/opt/pdk`; `make` stops
-with a message naming whatever is missing (`PDK_ROOT`, the kit, `FLOW_HOME`,
-a tool). Versions used:
+Used where they lie; none of their files are copied in. `.ci/deps` is the list
+`.ci/run` and the Makefile read; a check keeps this table equal to it.
 
-| tool | version | used for |
-|---|---|---|
-| Magic | 8.3.629 | drawing, DRC (`drc(full)`), extraction with R and C, LEF, GDS merge |
-| netgen | 1.5.321 | LVS against the hand-written CDL and of the block |
-| KLayout | 0.30.8 | the kit's DRC deck, layout pictures, the look-alike XOR |
-| ngspice | 45 | benches (KLU solver), with `libs.tech/combined` models |
-| OpenSTA | 3.1.0 | reading the Liberty, block sign-off |
-| OpenROAD / ORFS | 26Q2 | reading the LEF, placing and routing the block |
-| Yosys | 0.69 | synthesis of the block (through ORFS) |
-| Icarus Verilog | 13.0 | the Verilog models |
-| tclsh | 8.6 | every script and bench driver |
-| GNU make | 4.4 | the build |
+| name | kind | version | where it comes from |
+|---|---|---|---|
+| `make` | deb | 4.4.1 | Debian 13 (GNU make) |
+| `git` | deb | 2.47 | Debian 13 (the views' committed copies are compared with git) |
+| `tcl8.6` | deb | 8.6.16 | Debian 13 (tclsh: every script and bench driver) |
+| `python3` | deb | 3.13 | Debian 13 (OpenROAD-flow-scripts' helper scripts) |
+| `time` | deb | 1.9 | Debian 13 (OpenROAD-flow-scripts times each step with /usr/bin/time) |
+| `gzip` | deb | 1.13 | Debian 13 (make release) |
+| `strace` | deb | 6.13 | Debian 13 (the check that nothing reads or writes HOME) |
+| `magic` | tool | 8.3.629 | Magic VLSI, built from its source release; /usr/local/bin on the chip image |
+| `netgen` | tool | 1.5.321 | Netgen, built from its source release; /usr/local/bin on the chip image |
+| `klayout` | tool | 0.30.8 | KLayout, built from its source release; /usr/local/bin on the chip image |
+| `ngspice` | tool | 45 | ngspice, built from its source release; /usr/local/bin on the chip image |
+| `openroad` | tool | 26Q2 | OpenROAD, built from its source release; /usr/local/bin on the chip image |
+| `sta` | tool | 3.1.0 | OpenSTA, built with OpenROAD; /usr/local/bin on the chip image |
+| `yosys` | tool | 0.69 | Yosys with read_slang, built from its source release; /usr/local/bin on the chip image |
+| `iverilog` | tool | 13.0 | Icarus Verilog (iverilog and vvp), built from its source release; /usr/local/bin on the chip image |
+| `vvp` | tool | 13.0 | Icarus Verilog's runtime, installed with iverilog |
+| `FLOW_HOME` | dir | 26Q2 | OpenROAD-flow-scripts' flow/ folder (sky130hd platform); /opt/orfs/flow on the chip image |
+| `PDK_ROOT` | dir | sky130A | the folder holding the SKY130 kit named by PDK (open_pdks build with sky130_fd_sc_hd); /opt/pdk on the chip image |
+
+`deb`: a Debian package, installed by `.ci/run` when absent. `tool`: no Debian
+package on this kind of machine (the chip image has them in `/usr/local/bin`);
+`.ci/run` and `make` stop naming a missing one. `dir`: a folder named by an
+environment variable. Nothing is read from `HOME`: each ngspice run has its
+own folder with its own `.spiceinit`, Magic gets the kit's start-up file with
+`-rcfile`, OpenROAD and OpenSTA run with `-no_init`.
 
 Benches run `CEDAR_JOBS` ngspice processes at once (default: the number of
 cores). Setup, hold, recovery, removal and pulse-width searches run as tasks,
@@ -140,35 +188,33 @@ on two cores is about 5 minutes.
 | `cells/<cell>/<cell>.tcl` | the Magic drawing of the cell |
 | `tech/rules.tcl` | the design rules and grid the layout library uses |
 | `layout/lib.tcl` | shared geometry: frame, rails, implant and HVTP bands, device chains, contacts, wires, pins |
-| `char/corners.tcl` | the corner table |
+| `char/corners.tcl` | the corner table, and the kit corners the goals probe |
+| `char/goals.tcl` | the goals each cell is judged by; `docs/unmet.md` lists the ones missed |
+| `tech/kit.tcl` | the process kit: `PDK` and `PDK_ROOT`, read here alone |
+| `.ci/run`, `.ci/deps` | CI's entry point and the list of dependencies |
+| `VERSION` | the version `make release` packs |
 | `flow/` | build, DRC, LVS, extraction, LEF, test arrays, kit reference cells, checks; `flow/block/` the block |
 | `char/` | ngspice driver, models, flop benches, characterisation, capture test, datasheet |
 | `views/` | Verilog and Liberty writers |
-| `mk/` | Make fragments: LEF, Liberty, pin access, damage, look-alike check, block |
+| `mk/` | Make fragments: LEF, Liberty, pin access, damage, look-alike check, block, unmet list and release, bad-input guards, HOME |
 | `tests/run.tcl`, `tests/checks/` | the checks; `tests/cases/` the planted faults and the block's RTL |
 
 ## Cells
 
-Figures are ratios against the kit cell measured in the same run (each
-datasheet has them per corner); "missed" targets are reported, not hidden.
+| cell | kit reference | what |
+|---|---|---|
+| `cedar_pdff_1` | dfxtp_1 | rising edge, drive 1 |
+| `cedar_pdff_2` | dfxtp_2 | rising edge, drive 2 |
+| `cedar_pdff_4` | dfxtp_4 | rising edge, drive 4 |
+| `cedar_pdffr_1` | dfrtp_1 | rising edge, asynchronous active-low reset |
+| `cedar_pdffs_1` | dfstp_1 | rising edge, asynchronous active-low set |
+| `cedar_pdffn_1` | dfrtn_1 | falling edge |
 
-| cell | kit reference | sites | Tsu+Tcq tt | Tsu+Tcq ss | area | clock energy, D idle, tt | max load on Q |
-|---|---|---:|---:|---:|---:|---:|---:|
-| `cedar_pdff_1` | dfxtp_1 | 17 | 0.45 | 0.43 | 1.06 (missed) | 3.53 (missed) | 50 fF |
-| `cedar_pdff_2` | dfxtp_2 | 18 | 0.41 | 0.41 | 1.06 (missed) | 3.57 | 140 fF |
-| `cedar_pdff_4` | dfxtp_4 | 20 | 0.44 | 0.45 | 1.05 (missed) | 3.76 | 260 fF |
-| `cedar_pdffr_1` | dfrtp_1 | 20 | 0.42 | 0.40 | 1.00 | 3.60 | 50 fF |
-| `cedar_pdffs_1` | dfstp_1 | 21 | 0.41 | 0.42 | 1.00 | 3.48 | 50 fF |
-| `cedar_pdffn_1` | dfrtn_1 | 16 | 0.37 | 0.34 | 0.80 | 2.46 | 50 fF |
-
-Every cell is clean in Magic `drc(full)` and the kit's KLayout deck between taps
-and in the abutment array, matches its CDL in netgen, captures random data after
-extraction at tt and ss as its Verilog model does, and routes in the block.
-Tsu+Tcq is at most 0.45x the kit cell's at tt and ss (target 0.60); setup is
-negative at every corner. Where cedar pays: hold is 0.3-0.9 ns (the pulse is
-open after the edge; the block needs hold buffers, see `docs/block.md`), the
-clock costs 2.5-3.8x the kit cell's energy per idle cycle, the clock pin is 8-9 fF
-against the kit's ~2 fF, and `cedar_pdff_2/4` drive less load than
-`dfxtp_2/4` (max 0.14 / 0.26 pF against the kit Liberty's 0.30 / 0.55 pF).
-`cedar_pdff_1/2/4` do not capture at ss, -40 C, 1.60 V (not a library corner):
-the pulse then spans the whole clock phase.
+Each datasheet (`cells/<cell>/<cell>.md`) has the figures per corner as ratios
+against its kit reference measured in the same run, and its targets; the ones
+not yet met are rows of `docs/unmet.md`. Every cell is clean in Magic
+`drc(full)` and the kit's KLayout deck between taps and in the abutment array,
+matches its CDL in netgen, captures random data after extraction at tt and ss
+as its Verilog model does, and routes in the block. Where cedar pays beyond the
+list: hold is 0.3-0.9 ns (the pulse is open after the edge; the block needs hold
+buffers, see `docs/block.md`).

@@ -64,8 +64,10 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 
 ## Targets
 
-- Tsu+Tcq at tt_025C_1v80: 0.45 x dfxtp_1's (target <= 0.60): met
-- Tsu+Tcq at ss_100C_1v60: 0.43 x dfxtp_1's (target <= 0.60): met
-- area: 21.27 um2, 1.06 x dfxtp_1's (target <= 1): **missed**
-- energy per cycle with D idle at tt: 3.53 x dfxtp_1's (target <= 1): **missed**
-- setup time at tt: -131 ps, negative
+- Tsu+Tcq at tt_025C_1v80: 0.45 x (192 against 432 ps) (goal <= 0.60 x dfxtp_1's): met
+- Tsu+Tcq at ss_100C_1v60: 0.43 x (311 against 724 ps) (goal <= 0.60 x dfxtp_1's): met
+- area: 1.06 x (21.27 against 20.02 um2) (goal <= 1.00 x dfxtp_1's): **missed** (docs/unmet.md)
+- energy per cycle, D idle, at tt_025C_1v80: 3.53 x (125.0 against 35.5 fJ) (goal <= 1.00 x dfxtp_1's): **missed** (docs/unmet.md)
+- setup at tt_025C_1v80: -131 ps (goal < 0 ps): met
+- largest load on the output: 50 fF (max_capacitance, captures held at every corner) (goal >= 162 fF (dfxtp_1's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
+- capture at ss_n40C_1v60: not captured (Q differs from the Verilog model) (goal 40 random bits captured after extraction): **missed** (docs/unmet.md)

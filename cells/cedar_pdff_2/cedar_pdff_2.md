@@ -64,8 +64,10 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 
 ## Targets
 
-- Tsu+Tcq at tt_025C_1v80: 0.41 x dfxtp_2's (target <= 0.60): met
-- Tsu+Tcq at ss_100C_1v60: 0.41 x dfxtp_2's (target <= 0.60): met
-- area: 22.52 um2, 1.06 x dfxtp_2's (target <= 1): **missed**
-- energy per cycle with D idle at tt: 3.57 x dfxtp_2's (target <= 1): **missed**
-- setup time at tt: -131 ps, negative
+- Tsu+Tcq at tt_025C_1v80: 0.41 x (180 against 438 ps) (goal <= 0.60 x dfxtp_2's): met
+- Tsu+Tcq at ss_100C_1v60: 0.41 x (303 against 734 ps) (goal <= 0.60 x dfxtp_2's): met
+- area: 1.06 x (22.52 against 21.27 um2) (goal <= 1.00 x dfxtp_2's): **missed** (docs/unmet.md)
+- energy per cycle, D idle, at tt_025C_1v80: 3.57 x (126.6 against 35.5 fJ) (goal <= 1.00 x dfxtp_2's): **missed** (docs/unmet.md)
+- setup at tt_025C_1v80: -131 ps (goal < 0 ps): met
+- largest load on the output: 140 fF (max_capacitance, captures held at every corner) (goal >= 303 fF (dfxtp_2's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
+- capture at ss_n40C_1v60: not captured (Q differs from the Verilog model) (goal 40 random bits captured after extraction): **missed** (docs/unmet.md)

@@ -64,8 +64,10 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 
 ## Targets
 
-- Tsu+Tcq at tt_025C_1v80: 0.44 x dfxtp_4's (target <= 0.60): met
-- Tsu+Tcq at ss_100C_1v60: 0.45 x dfxtp_4's (target <= 0.60): met
-- area: 25.02 um2, 1.05 x dfxtp_4's (target <= 1): **missed**
-- energy per cycle with D idle at tt: 3.76 x dfxtp_4's (target <= 1): **missed**
-- setup time at tt: -127 ps, negative
+- Tsu+Tcq at tt_025C_1v80: 0.44 x (205 against 469 ps) (goal <= 0.60 x dfxtp_4's): met
+- Tsu+Tcq at ss_100C_1v60: 0.45 x (345 against 770 ps) (goal <= 0.60 x dfxtp_4's): met
+- area: 1.05 x (25.02 against 23.77 um2) (goal <= 1.00 x dfxtp_4's): **missed** (docs/unmet.md)
+- energy per cycle, D idle, at tt_025C_1v80: 3.76 x (127.4 against 33.9 fJ) (goal <= 1.00 x dfxtp_4's): **missed** (docs/unmet.md)
+- setup at tt_025C_1v80: -127 ps (goal < 0 ps): met
+- largest load on the output: 260 fF (max_capacitance, captures held at every corner) (goal >= 547 fF (dfxtp_4's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
+- capture at ss_n40C_1v60: not captured (Q differs from the Verilog model) (goal 40 random bits captured after extraction): **missed** (docs/unmet.md)

@@ -65,8 +65,10 @@ dfrtn_1's RESET_B is held inactive (high) throughout.
 
 ## Targets
 
-- Tsu+Tcq at tt_025C_1v80: 0.37 x dfrtn_1's (target <= 0.60): met
-- Tsu+Tcq at ss_100C_1v60: 0.34 x dfrtn_1's (target <= 0.60): met
-- area: 20.02 um2, 0.80 x dfrtn_1's (target <= 1): met
-- energy per cycle with D idle at tt: 2.46 x dfrtn_1's (target <= 1): **missed**
-- setup time at tt: -192 ps, negative
+- Tsu+Tcq at tt_025C_1v80: 0.37 x (196 against 534 ps) (goal <= 0.60 x dfrtn_1's): met
+- Tsu+Tcq at ss_100C_1v60: 0.34 x (309 against 919 ps) (goal <= 0.60 x dfrtn_1's): met
+- area: 0.80 x (20.02 against 25.02 um2) (goal <= 1.00 x dfrtn_1's): met
+- energy per cycle, D idle, at tt_025C_1v80: 2.46 x (89.8 against 36.6 fJ) (goal <= 1.00 x dfrtn_1's): **missed** (docs/unmet.md)
+- setup at tt_025C_1v80: -192 ps (goal < 0 ps): met
+- largest load on the output: 50 fF (max_capacitance, captures held at every corner) (goal >= 175 fF (dfrtn_1's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
+- capture at ss_n40C_1v60: captured (goal 40 random bits captured after extraction): met

@@ -74,8 +74,10 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 
 ## Targets
 
-- Tsu+Tcq at tt_025C_1v80: 0.42 x dfrtp_1's (target <= 0.60): met
-- Tsu+Tcq at ss_100C_1v60: 0.40 x dfrtp_1's (target <= 0.60): met
-- area: 25.02 um2, 1.00 x dfrtp_1's (target <= 1): met
-- energy per cycle with D idle at tt: 3.60 x dfrtp_1's (target <= 1): **missed**
-- setup time at tt: -167 ps, negative
+- Tsu+Tcq at tt_025C_1v80: 0.42 x (218 against 516 ps) (goal <= 0.60 x dfrtp_1's): met
+- Tsu+Tcq at ss_100C_1v60: 0.40 x (352 against 877 ps) (goal <= 0.60 x dfrtp_1's): met
+- area: 1.00 x (25.02 against 25.02 um2) (goal <= 1.00 x dfrtp_1's): met
+- energy per cycle, D idle, at tt_025C_1v80: 3.60 x (131.9 against 36.6 fJ) (goal <= 1.00 x dfrtp_1's): **missed** (docs/unmet.md)
+- setup at tt_025C_1v80: -167 ps (goal < 0 ps): met
+- largest load on the output: 50 fF (max_capacitance, captures held at every corner) (goal >= 175 fF (dfrtp_1's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
+- capture at ss_n40C_1v60: not captured (Q differs from the Verilog model) (goal 40 random bits captured after extraction): **missed** (docs/unmet.md)

@@ -74,8 +74,10 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 
 ## Targets
 
-- Tsu+Tcq at tt_025C_1v80: 0.41 x dfstp_1's (target <= 0.60): met
-- Tsu+Tcq at ss_100C_1v60: 0.42 x dfstp_1's (target <= 0.60): met
-- area: 26.28 um2, 1.00 x dfstp_1's (target <= 1): met
-- energy per cycle with D idle at tt: 3.48 x dfstp_1's (target <= 1): **missed**
-- setup time at tt: -143 ps, negative
+- Tsu+Tcq at tt_025C_1v80: 0.41 x (228 against 553 ps) (goal <= 0.60 x dfstp_1's): met
+- Tsu+Tcq at ss_100C_1v60: 0.42 x (407 against 961 ps) (goal <= 0.60 x dfstp_1's): met
+- area: 1.00 x (26.28 against 26.28 um2) (goal <= 1.00 x dfstp_1's): met
+- energy per cycle, D idle, at tt_025C_1v80: 3.48 x (125.8 against 36.1 fJ) (goal <= 1.00 x dfstp_1's): **missed** (docs/unmet.md)
+- setup at tt_025C_1v80: -143 ps (goal < 0 ps): met
+- largest load on the output: 50 fF (max_capacitance, captures held at every corner) (goal >= 168 fF (dfstp_1's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
+- capture at ss_n40C_1v60: not captured (Q differs from the Verilog model) (goal 40 random bits captured after extraction): **missed** (docs/unmet.md)
