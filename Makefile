@@ -10,6 +10,9 @@ PROBE_CORNERS := $(shell tclsh char/corners.tcl probe)
 B       := build
 MAGIC   := flow/magic.sh
 JOBS    ?= $(shell nproc)
+# git (committed copies of the views, scratch copies of the tree) reads no
+# set-up from HOME
+export GIT_CONFIG_GLOBAL := /dev/null
 export CEDAR_JOBS ?= $(JOBS)
 
 LAYOUT_SRC := layout/lib.tcl tech/rules.tcl flow/build.tcl

@@ -26,6 +26,12 @@ proc scratch::make {tree args} {
     variable clean
     run [list {*}$clean make -C $tree --no-print-directory {*}$args]
 }
+# Every entry of a folder, hidden ones too.
+proc scratch::entries {dir} {
+    lmap f [concat [glob -nocomplain -directory $dir *] [glob -nocomplain -directory $dir -types hidden *]] {
+        expr {[file tail $f] in {. ..} ? [continue] : $f}
+    }
+}
 # Every file below the tree's folders or files `paths`: path -> "size time".
 proc scratch::listing {tree paths} {
     set out {}
@@ -37,9 +43,7 @@ proc scratch::listing {tree paths} {
             dict set out [string range $d [string length $tree/] end] "$s(size) $s(mtime)"
             continue
         }
-        foreach f [concat [glob -nocomplain -directory $d *] [glob -nocomplain -directory $d -types hidden *]] {
-            if {[file tail $f] ni {. ..}} { lappend todo $f }
-        }
+        lappend todo {*}[entries $d]
     }
     return $out
 }

@@ -89,9 +89,10 @@ that every check reports, then runs `tests/run.tcl` and `tests/checks/*.tcl`:
   exit code and a message naming the kit (and where it was looked for) or the
   cell (and the cells there are), nothing written in `build/` or `cells/` (both
   listed before and after).
-- `HOME`: one step (`make` of a capture bench's report from scratch) run with
-  `HOME` a new empty folder gives the normal run's output byte for byte, and
-  reads and writes nothing under `HOME` (strace).
+- `HOME`: one step (`make` of a capture bench's report from nothing, in a
+  scratch copy of the tree) run with `HOME` a new empty folder gives the normal
+  run's extracted netlist and report byte for byte, touches no path under
+  `HOME` (strace) and writes nothing outside `build/`.
 - the damage suite: each check also runs on a damaged copy in `build/damage/`
   and must fail there (a li1 spacing cut by 0.01 um, a node's only contact
   removed, an inner node cut, D and CLK swapped in the CDL and in the netlist,
@@ -146,38 +147,39 @@ source altered per trial).
 ## Time
 
 Measured on this project's machine (x86-64, 8 cores) on a clean clone of main,
-restricted to two cores: `taskset -c 0,1 tests/stages.sh` (each stage after the
-other, each running its own steps on both cores; `make test` alone overlaps them).
+restricted to two cores with `HOME` an empty folder: `taskset -c 2,3
+tests/stages.sh` (each stage after the other, each running its own steps on
+both cores; `make test` alone overlaps them). `env HOME=$(mktemp -d) CI=true
+taskset -c 0,1 bash .ci/run` on another clean clone, at the same time on two
+other cores: 2002 s (33.4 min), `295 passed, 0 failed`.
 
 | stage | what | seconds |
 |---|---|---:|
 | layout | Magic drawing of 6 cells, kit cells read from the kit GDS | 2 |
-| drc | Magic and KLayout DRC, cell between taps and abutment array | 76 |
-| lvs | extraction and netgen | 2 |
+| drc | Magic and KLayout DRC, cell between taps and abutment array | 52 |
+| lvs | extraction and netgen | 1 |
 | pex | extraction with R and C | 2 |
-| sim | capture tests at tt and ss, at max_capacitance at three corners | 100 |
-| measure | characterisation (18 cell-corners) and kit reference benches, datasheets | 2206 |
-| liberty, lef, pinaccess | writers, OpenSTA and OpenROAD reads, pin access | 4 |
-| damage | planted faults | 92 |
-| rest of `make test` | block (ORFS, merged GDS DRC/LVS/STA), re-simulation, look-alike XOR, checks | 791 |
-| total | `264 passed, 0 failed` | 3275 (54.6 min) |
+| sim | capture tests at tt and ss, at max_capacitance at three corners, at the probed ss_n40C_1v60 | 83 |
+| measure | characterisation (18 cell-corners) and kit reference benches, datasheets, unmet list | 1280 |
+| liberty, lef, pinaccess | writers, OpenSTA and OpenROAD reads, pin access | 2 |
+| damage | planted faults | 60 |
+| rest of `make test` | block (ORFS, merged GDS DRC/LVS/STA), re-simulation, look-alike XOR, bad-input guards, HOME, release, checks | 518 |
+| total | `295 passed, 0 failed` | 2000 (33.3 min) |
 
 Characterisation time per cell and corner in that run (two characterisations
 sharing the two cores, each at about half speed), seconds:
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---:|---:|---:|
-| cedar_pdff_1 | 163 | 190 | 134 |
-| cedar_pdff_2 | 225 | 224 | 208 |
-| cedar_pdff_4 | 238 | 255 | 265 |
-| cedar_pdffn_1 | 169 | 160 | 134 |
-| cedar_pdffr_1 | 335 | 370 | 256 |
-| cedar_pdffs_1 | 295 | 328 | 285 |
+| cedar_pdff_1 | 96 | 98 | 95 |
+| cedar_pdff_2 | 132 | 144 | 136 |
+| cedar_pdff_4 | 183 | 191 | 151 |
+| cedar_pdffn_1 | 107 | 87 | 81 |
+| cedar_pdffr_1 | 168 | 167 | 141 |
+| cedar_pdffs_1 | 155 | 178 | 149 |
 
-One flop at one corner alone on two cores (`taskset -c 4,5 tclsh char/nldm.tcl
-...`): cedar_pdff_1 at tt 90 s; the slowest, cedar_pdffs_1 at ss, 213 s. The
-characterisation is two thirds of the CI time; the margin to the 60-minute limit
-on two cores is about 5 minutes.
+The characterisation is about two thirds of the CI time; the margin to the
+60-minute limit on two cores is about 26 minutes.
 
 ## Layout of the repository
 
