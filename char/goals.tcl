@@ -78,6 +78,16 @@ proc goals::figures {m} {
 }
 proc goals::measured {cell corner} { figures [slurp build/$cell/meas_$corner.tcl] }
 
+# The rows of a list of figures not yet met (char/unmet.tcl writes it): each
+# line of its table after the header and the rule, as {cell figure goal
+# measured why}.
+proc goals::rows {md} {
+    set h [open $md]; set t [read $h]; close $h
+    lmap line [lrange [regexp -all -inline -line {^\|.*\|$} $t] 2 end] {
+        lmap x [split [string trim $line |] |] {string trim $x}
+    }
+}
+
 # The max_capacitance of a kit cell's output in the kit's Liberty at a corner (pF).
 proc goals::kitmaxcap {ref pin corner} {
     set lib [kit::path libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib]

@@ -5,19 +5,17 @@
 # not yet met holds a row: nothing is written then.
 # usage: tclsh flow/release.tcl <version> <unmet.md> <out.tar.gz> <file>...
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root char corners.tcl]
+source [file join $root char goals.tcl]
 set files [lassign $argv version list out]
 if {[llength $argv] < 4} { puts stderr "usage: release.tcl version unmet.md out.tar.gz file..."; exit 2 }
 foreach f [list $list {*}$files] { if {![file exists $f]} { puts stderr "release: no file $f"; exit 2 } }
-set h [open $list]; set t [read $h]; close $h
-# the rows of the list's table: every line of cells after its header and rule
-set rows [lrange [regexp -all -inline -line {^\|.*\|$} $t] 2 end]
+set rows [goals::rows $list]
 if {[llength $rows]} {
     # a package of an earlier state would pass for this one
     file delete -force $out
     puts stderr "release: refused: $list holds [llength $rows] figures not yet met:"
     foreach r $rows {
-        lassign [lmap x [split [string trim $r |] |] {string trim $x}] cell figure goal measured
+        lassign $r cell figure goal measured
         puts stderr "  $cell: $figure (goal $goal; measured $measured)"
     }
     exit 1

@@ -4,8 +4,7 @@
 # Ends with the line "N passed, N failed".
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-source cells/library.tcl
-source char/corners.tcl
+source char/goals.tcl
 set passed 0; set failed 0
 
 proc result {name ok detail} {
@@ -31,14 +30,6 @@ proc check {name expect pred args} {
 }
 
 # ---- predicates
-# the rows of a list of figures not yet met (docs/unmet.md): {cell figure goal measured why} each
-proc unmet_rows {md} {
-    set rows {}
-    foreach line [lrange [regexp -all -inline -line {^\|.*\|$} [slurp $md]] 2 end] {
-        lappend rows [lmap x [split [string trim $line |] |] {string trim $x}]
-    }
-    return $rows
-}
 proc drc_clean {rpt top} {
     set t [slurp $rpt]
     if {![regexp -line "^drc: $top (\\d+)" $t - n]} { return [list 0 "no count for $top in $rpt"] }
@@ -107,7 +98,7 @@ foreach f [lsort [glob -nocomplain tests/checks/*.tcl]] { source $f }
 # the damage suite: one line per planted fault
 foreach f $faults { puts "fault: $f" }
 # the one list of figures not yet met, last before the count
-if {[catch {unmet_rows docs/unmet.md} rows]} { set rows {}; puts "unmet: $rows" }
+if {[catch {goals::rows docs/unmet.md} rows]} { set rows {}; puts "unmet: $rows" }
 puts "unmet: [llength $rows] figures not yet met (docs/unmet.md)"
 foreach r $rows { lassign $r c f g m; puts "unmet: $c: $f: goal $g, measured $m" }
 puts "$passed passed, $failed failed"

@@ -4,7 +4,7 @@
 proc release_refuses {rpt list tarball} {
     set t [slurp $rpt]
     if {![regexp -line {exit (\d+)$} $t - code]} { return [list 0 "no exit code in $rpt"] }
-    set rows [unmet_rows $list]
+    set rows [goals::rows $list]
     if {![llength $rows]} { return [list [expr {$code == 0}] "$list holds no row: release exited $code"] }
     set why {}
     if {$code == 0} { lappend why "release exited 0" }

@@ -3,14 +3,13 @@
 # measurement, which misses the goal the row states; each kind of goal judged
 # right just inside and just past its limit. The twins: the list with a row
 # dropped, and with a row added for a figure that is met.
-source char/goals.tcl
 
 # the figures a datasheet's Targets call missed
 proc datasheet_misses {md} {
     lmap {- f} [regexp -all -inline -line {^- (.*?): .*: \*\*missed\*\*} [slurp $md]] {set f}
 }
 proc lists_datasheet_misses {list} {
-    set have [lmap r [unmet_rows $list] {join [lrange $r 0 1] |}]
+    set have [lmap r [goals::rows $list] {join [lrange $r 0 1] |}]
     set why {}
     foreach cell [dict keys $::library] {
         foreach f [datasheet_misses cells/$cell/$cell.md] {
@@ -35,7 +34,7 @@ proc row_misses {goal measured} {
 proc rows_supported {list} {
     set why {}
     set n 0
-    foreach r [unmet_rows $list] {
+    foreach r [goals::rows $list] {
         lassign $r cell figure goal measured
         if {[catch {goals::evaluate $cell} gs]} { lappend why "$cell: $gs"; continue }
         set g [lindex [lmap x $gs {expr {[dict get $x figure] eq $figure ? $x : [continue]}}] 0]
