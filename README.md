@@ -150,8 +150,8 @@ Measured on this project's machine (x86-64, 8 cores) on a clean clone of main,
 restricted to two cores with `HOME` an empty folder: `taskset -c 2,3
 tests/stages.sh` (each stage after the other, each running its own steps on
 both cores; `make test` alone overlaps them). `env HOME=$(mktemp -d) CI=true
-taskset -c 0,1 bash .ci/run` on another clean clone, at the same time on two
-other cores: 2002 s (33.4 min), `295 passed, 0 failed`.
+taskset -c 0,1 bash .ci/run` on a clean clone of the same main plus one check:
+1923 s (32.1 min), `296 passed, 0 failed`, and `HOME` still empty after.
 
 | stage | what | seconds |
 |---|---|---:|
