@@ -88,10 +88,13 @@ proc goals::rows {md} {
     }
 }
 
-# The max_capacitance of a kit cell's output in the kit's Liberty at a corner (pF).
+# The max_capacitance of a kit cell's output in the kit's Liberty at a corner
+# (pF). The Liberty (13 MB) is read once per corner.
 proc goals::kitmaxcap {ref pin corner} {
+    variable kitlib
     set lib [kit::path libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib]
-    set h [open $lib]; set t [read $h]; close $h
+    if {![info exists kitlib($corner)]} { set h [open $lib]; set kitlib($corner) [read $h]; close $h }
+    set t $kitlib($corner)
     set at [string first "cell (\"sky130_fd_sc_hd__$ref\")" $t]
     if {$at < 0} { error "no cell $ref in $lib" }
     set at [string first "pin (\"$pin\")" $t $at]
@@ -156,7 +159,7 @@ proc goals::evaluate {cell} {
         set k [dict get $g corner]
         set m {}
         switch [dict get $g kind] {
-            ratio    { set m [dict create cell [measured $cell $k] ref [figures [slurp build/kit/$ref/meas_$k.tcl]]] }
+            ratio    { set m [dict create cell [measured $cell $k] ref [measured kit/$ref $k]] }
             negative { set m [dict create cell [measured $cell $k]] }
             load     { set m [dict create maxcap [dict get $info maxcap] kitcap [kitmaxcap $ref [dict get $info output] $k]] }
             capture  { set m [dict create capture [lindex [split [slurp build/$cell/capture_$k.rpt] \n] 0]] }

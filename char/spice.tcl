@@ -93,6 +93,10 @@ proc spice::rundir {} {
     close $f
     return $d
 }
+# The shell command that runs ngspice (with `args`) in its run folder `dir`.
+proc spice::command {dir args} {
+    return "cd [list $dir] && HOME=[list $dir] OMP_NUM_THREADS=1 exec ngspice $args"
+}
 
 # Run decks (a list of deck texts), `jobs` at a time. Returns one dict of
 # measurement name -> value per deck; a measurement ngspice could not make is
@@ -111,8 +115,7 @@ proc spice::runall {decks} {
     while {$next < [llength $dirs] || $running > 0} {
         while {$running < $jobs && $next < [llength $dirs]} {
             set dir [lindex $dirs $next]
-            set cmd "cd [list $dir] && HOME=[list $dir] OMP_NUM_THREADS=1 exec ngspice -b deck.sp"
-            set p [open |[list sh -c $cmd 2>@1] r]
+            set p [open |[list sh -c [command $dir -b deck.sp] 2>@1] r]
             fconfigure $p -blocking 0
             set ::spice::out($p) ""
             fileevent $p readable [list spice::collect $p $next $dir]
@@ -209,8 +212,7 @@ proc spice::session {circuit} {
     incr open
     set dir [rundir]
     set h [open [file join $dir circuit.sp] w]; puts $h "$circuit\n.end"; close $h
-    set cmd "cd [list $dir] && HOME=[list $dir] OMP_NUM_THREADS=1 exec ngspice -p"
-    set p [open |[list sh -c $cmd 2>@1] r+]
+    set p [open |[list sh -c [command $dir -p] 2>@1] r+]
     fconfigure $p -blocking 0 -buffering line
     variable sess
     set sess($p) [dict create dir $dir coro "" out "" n 0]

@@ -38,7 +38,7 @@ foreach f $files {
     file mkdir $stage/$name/$d
     file copy $f $stage/$name/$d/
 }
-set libs [lmap {k - - -} $::corners {set k}]
+set libs [cornernames $::corners]
 set readme "# cedar $version\n\nExplicit-pulsed flip-flops for SKY130, drop-in beside sky130_fd_sc_hd\n"
 append readme "(unithd site, 2.72 um rows, pins on li1, met1 rails).\n\n"
 append readme "| folder | what |\n|---|---|\n"

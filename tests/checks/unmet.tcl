@@ -34,9 +34,12 @@ proc row_misses {goal measured} {
 proc rows_supported {list} {
     set why {}
     set n 0
+    set evaluated {}
     foreach r [goals::rows $list] {
         lassign $r cell figure goal measured
-        if {[catch {goals::evaluate $cell} gs]} { lappend why "$cell: $gs"; continue }
+        if {![dict exists $evaluated $cell]} { dict set evaluated $cell [list [catch {goals::evaluate $cell} gs] $gs] }
+        lassign [dict get $evaluated $cell] failed gs
+        if {$failed} { lappend why "$cell: $gs"; continue }
         set g [lindex [lmap x $gs {expr {[dict get $x figure] eq $figure ? $x : [continue]}}] 0]
         if {$g eq ""} { lappend why "$cell: no goal '$figure'"; continue }
         if {[dict get $g measured] ne $measured} { lappend why "$cell: $figure: the row says '$measured', measured '[dict get $g measured]'"; continue }
