@@ -6,29 +6,43 @@
 #   ref     the sky130_fd_sc_hd cell it replaces, measured beside it
 #   maxcap  largest load on the output (pF) the cell is characterised and
 #           guaranteed for (tests/checks capture at it)
+#   pulse   a cell whose latch a pulse opens, measured by the margins benches
+#           (char/margins.tcl): the pulse net and its complement (active high
+#           and low; internal nets named in the drawing), which drive the latch
+#   kept    the latch's kept node (named in the drawing)
+#   fight   for each value written into Q, the CDL devices that fight: the
+#           writer (a device of the tristate's stack, all carrying its current)
+#           and the keeper device that holds the old value. The CDL writes a
+#           device's drain first, on the side of the kept node.
 set ::library {
     cedar_pdff_1 {
         kind ff clock CLK edge rise data D output Q ref dfxtp_1 maxcap 0.05
+        pulse {P PB} kept X fight {1 {XTN2 XFP} 0 {XTP2 XFN}}
         title "explicit-pulsed D flip-flop, rising edge, drive 1"
     }
     cedar_pdff_2 {
         kind ff clock CLK edge rise data D output Q ref dfxtp_2 maxcap 0.14
+        pulse {P PB} kept X fight {1 {XTN2 XFP} 0 {XTP2 XFN}}
         title "explicit-pulsed D flip-flop, rising edge, drive 2"
     }
     cedar_pdff_4 {
         kind ff clock CLK edge rise data D output Q ref dfxtp_4 maxcap 0.26
+        pulse {P PB} kept X fight {1 {XTN2 XFP} 0 {XTP2 XFN}}
         title "explicit-pulsed D flip-flop, rising edge, drive 4"
     }
     cedar_pdffr_1 {
         kind ff clock CLK edge rise data D output Q reset RESET_B ref dfrtp_1 maxcap 0.05
+        pulse {P PB} kept X fight {1 {XTN2 XFP} 0 {XTP2 XFN}}
         title "explicit-pulsed D flip-flop, rising edge, asynchronous active-low reset, drive 1"
     }
     cedar_pdffs_1 {
         kind ff clock CLK edge rise data D output Q set SET_B ref dfstp_1 maxcap 0.05
+        pulse {P PB} kept X fight {1 {XTN2 XFP} 0 {XTP2 XFN}}
         title "explicit-pulsed D flip-flop, rising edge, asynchronous active-low set, drive 1"
     }
     cedar_pdffn_1 {
         kind ff clock CLK_N edge fall data D output Q ref dfrtn_1 maxcap 0.05
+        pulse {P PB} kept X fight {1 {XTN2 XFP} 0 {XTP2 XFN}}
         title "explicit-pulsed D flip-flop, falling edge, drive 1"
     }
 }

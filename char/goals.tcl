@@ -16,6 +16,8 @@ namespace eval goals {
     #            load:     the cell's max_capacitance at least the kit
     #                      reference's (its Liberty at corner)
     #            capture:  the capture bench after extraction matches at corner
+    #            margin:   the write margin (char/margins.tcl) at corner at
+    #                      least `limit`
     #   why      the reason of a miss; `cells` overrides it per cell
     variable table {
         tsq_tt {
@@ -45,6 +47,14 @@ namespace eval goals {
                 cedar_pdff_2 "Q must reach 90% of the rail within 0.9 periods at ff: captures hold to 155 fF at ff, and dfxtp_2 itself holds 187 fF on the same bench, not its Liberty's figure"
                 cedar_pdff_4 "Q must reach 90% of the rail within 0.9 periods at ff: captures hold to 290 fF at ff, and dfxtp_4 itself holds 362 fF on the same bench, not its Liberty's figure"
             }
+        }
+        margin_ss100 {
+            figure "write margin at ss_100C_1v60" kind margin corner ss_100C_1v60 limit 0.30
+            why "the pulse is too narrow for the latch to be written with room to spare at the slow corner"
+        }
+        margin_ssn40 {
+            figure "write margin at ss_n40C_1v60" kind margin corner ss_n40C_1v60 limit 0.30
+            why "the pulse is too narrow for the latch to be written with room to spare at the slow corner"
         }
         capture_ss_n40C {
             figure "capture at ss_n40C_1v60" kind capture corner ss_n40C_1v60
@@ -77,6 +87,8 @@ proc goals::figures {m} {
     return $f
 }
 proc goals::measured {cell corner} { figures [slurp build/$cell/meas_$corner.tcl] }
+# The margins of a cell at a corner (char/margins.tcl's dict).
+proc goals::margins {cell corner} { slurp build/$cell/margins_$corner.tcl }
 
 # The rows of a list of figures not yet met (char/unmet.tcl writes it): each
 # line of its table after the header and the rule, as {cell figure goal
@@ -134,6 +146,13 @@ proc goals::judge {cell id m} {
             set measured [format "%.0f fF (max_capacitance, captures held at every corner)" [expr {$value*1e3}]]
             set met [expr {$value >= $kitcap}]
         }
+        margin {
+            set value [dict get $m margin]
+            set goal [format ">= %+.0f%% (pulse width / minimum write width - 1)" [expr {$limit*100}]]
+            set measured [format "%+.0f%% (pulse %.0f ps, minimum write width %.0f ps)" [expr {$value*100}] \
+                [expr {[dict get $m pulse_width]*1e12}] [expr {[dict get $m write_min]*1e12}]]
+            set met [expr {$value >= $limit}]
+        }
         capture {
             set line [dict get $m capture]
             if {![regexp {^capture: \S+ \S+ (\d+) bits.*: (match|MISMATCH)$} $line - n verdict]} {
@@ -156,6 +175,8 @@ proc goals::evaluate {cell} {
     set ref [dict get $info ref]
     set out {}
     dict for {id g} $table {
+        # a cell without a pulse has no write margin
+        if {[dict get $g kind] eq "margin" && ![dict exists $info pulse]} continue
         set k [dict get $g corner]
         set m {}
         switch [dict get $g kind] {
@@ -163,6 +184,7 @@ proc goals::evaluate {cell} {
             negative { set m [dict create cell [measured $cell $k]] }
             load     { set m [dict create maxcap [dict get $info maxcap] kitcap [kitmaxcap $ref [dict get $info output] $k]] }
             capture  { set m [dict create capture [lindex [split [slurp build/$cell/capture_$k.rpt] \n] 0]] }
+            margin   { set m [margins $cell $k] }
         }
         lappend out [judge $cell $id $m]
     }

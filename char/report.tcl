@@ -58,6 +58,37 @@ foreach {k sec v t} $::corners {
         append md "| $label | [format $fmt [expr {$x*$scale}]] | [format $fmt [expr {$y*$scale}]] | $r |\n"
     }
 }
+# the margins of a cell with a pulse (char/margins.tcl), at every corner
+if {[dict exists $info pulse]} {
+    lassign [dict get $info pulse] pnet pbnet
+    set kept [dict get $info kept]
+    if {[catch {goals::margins $cell [lindex $::corners 0]} m]} { puts stderr "report: $m"; exit 2 }
+    append md "\n## Margins\n\n"
+    append md "After extraction. Pulse: the width of $pnet at the latch between its 50% crossings\n"
+    append md "(the real generator, the bench's clock; 0: the pulse collapsed). Minimum write\n"
+    append md "width: the narrowest ideal pulse that writes both values, by bisection; the\n"
+    append md "generator is overridden (its clock held inactive, ideal sources on $pnet and\n"
+    append md "$pbnet with the real pulse's edges); a write counts when Q is within 10% of\n"
+    append md "the new rail a period later and never left that band. Margin: pulse / minimum\n"
+    append md "write width - 1. Fight: the writer's mean current over the keeper's, from the\n"
+    append md "writer turning on to $kept crossing 50% (\"helps\": the keeper, fed from the\n"
+    append md "pulse nets, carries the write's way). Noise: the largest charge a\n"
+    append md "[format %.0f [expr {[dict get $m nwidth]*1e12}]] ps current pulse into $kept holds with the latch closed, the lesser\n"
+    append md "of Q=0 and Q=1 (Q never crosses 50%).\n\n"
+    append md "| corner | pulse (ps) | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |\n"
+    append md "|---|---:|---:|---:|---:|---:|---:|\n"
+    foreach k [concat [cornernames $::corners] [cornernames $::probe_corners]] {
+        if {[catch {goals::margins $cell $k} m]} { puts stderr "report: $m"; exit 2 }
+        set fights {}
+        foreach q {q1 q0} {
+            set f [dict get $m fight $q]
+            lappend fights [expr {[dict get $f ratio] ne "" ? [format %.2f [dict get $f ratio]] : ([dict get $f keeper] ne "" ? "helps" : "-")}]
+        }
+        append md [format "| %s | %.0f | %.0f | %+.0f%% | %s | %s | %.2f |\n" $k [expr {[dict get $m pulse_width]*1e12}] \
+            [expr {[dict get $m write_min]*1e12}] [expr {[dict get $m margin]*100}] {*}$fights [expr {[dict get $m noise_held]*1e15}]]
+    }
+}
+
 # the goals of char/goals.tcl; each one missed is a row of docs/unmet.md
 append md "\n## Targets\n\n"
 if {[catch {goals::evaluate $cell} goals]} { puts stderr "report: $goals"; exit 2 }

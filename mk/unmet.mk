@@ -9,7 +9,8 @@ RELEASE := $(B)/release/cedar-$(VERSION).tar.gz
 ifndef CELL
 GOAL_IN := char/goals.tcl cells/library.tcl \
            $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/meas_$(k).tcl $(B)/kit/$(call ref_of,$(c))/meas_$(k).tcl) \
-             $(foreach k,$(PROBE_CORNERS),$(B)/$(c)/capture_$(k).rpt))
+             $(foreach k,$(PROBE_CORNERS),$(B)/$(c)/capture_$(k).rpt)) \
+           $(foreach c,$(PULSED),$(foreach k,$(MARGIN_CORNERS),$(B)/$(c)/margins_$(k).tcl))
 VIEWS += docs/unmet.md
 
 $(B)/unmet.md: $(GOAL_IN) char/unmet.tcl

@@ -28,6 +28,7 @@ proc row_misses {goal measured} {
     if {[regexp {^<= ([0-9.]+) x} $goal - lim] && [regexp {^([0-9.]+) x} $measured - v]} { return [expr {$v > $lim}] }
     if {[regexp {^< 0 } $goal] && [regexp {^(-?[0-9.]+) } $measured - v]} { return [expr {$v >= 0}] }
     if {[regexp {^>= ([0-9.]+) fF} $goal - lim] && [regexp {^([0-9.]+) fF} $measured - v]} { return [expr {$v < $lim}] }
+    if {[regexp {^>= ([-+0-9.]+)% } $goal - lim] && [regexp {^([-+0-9.]+)% } $measured - v]} { return [expr {$v < $lim}] }
     if {[regexp {captured after extraction$} $goal]} { return [string match "not captured*" $measured] }
     error "no reading of goal '$goal' against '$measured'"
 }

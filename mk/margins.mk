@@ -1,0 +1,65 @@
+# Margins (use case 3, char/margins.tcl), after extraction, for every cell
+# with a pulse (cells/library.tcl), at the library's corners and the probed
+# ones: the pulse width against the latch's minimum write width, the keeper's
+# fight and the charge the kept node holds (margins_<corner>.tcl, read by the
+# datasheet and the goals); and the same figures again as fresh decks (each
+# search's final bracket, the write and hold criteria at their limit; the
+# pulse widths and fights measured another way: verify_<corner>.rpt).
+MARGIN_CORNERS := $(CORNERS) $(PROBE_CORNERS)
+PULSED := $(shell tclsh flow/pulsed.tcl $(CELLS))
+MARGIN_SRC := char/margins.tcl $(CHAR_SRC)
+
+define MARGIN_RULES
+$(B)/$(1)/margins_%.tcl: $(B)/$(1)/$(1).pex.spice cells/$(1)/$(1).cdl $(MARGIN_SRC)
+	tclsh char/margins.tcl measure $(1) $$* $$< cells/$(1)/$(1).cdl $$@
+
+$(B)/$(1)/verify_%.rpt: $(B)/$(1)/margins_%.tcl $(B)/$(1)/$(1).pex.spice cells/$(1)/$(1).cdl $(MARGIN_SRC)
+	tclsh char/margins.tcl verify $(1) $$* $(B)/$(1)/$(1).pex.spice cells/$(1)/$(1).cdl $$@ $$<
+
+cells/$(1)/$(1).md: $(foreach k,$(MARGIN_CORNERS),$(B)/$(1)/margins_$(k).tcl)
+endef
+$(foreach c,$(PULSED),$(eval $(call MARGIN_RULES,$(c))))
+
+# The planted fault of cedar_pdff_1 with P1 made so weak that the pulse
+# collapses (tests/cases/damage.tcl, p1_shrunk): a copy drawn and described
+# (tests/cases/resize.tcl) alike, so its LVS matches; its margins at
+# ss_100C_1v60 and its capture must fail (the damage suite).
+P1 := $(B)/damage/p1_shrunk/cedar_pdff_1
+$(P1)/cedar_pdff_1.cdl: cells/cedar_pdff_1/cedar_pdff_1.cdl tests/cases/resize.tcl tests/cases/damage.tcl
+	tclsh tests/cases/resize.tcl $< $@ cedar_pdff_1 p1_shrunk
+
+$(P1)/cedar_pdff_1.gds: cells/cedar_pdff_1/cedar_pdff_1.tcl tests/cases/damage.tcl $(LAYOUT_SRC) | check-env
+	@mkdir -p $(@D)
+	CEDAR_CELL=cedar_pdff_1 CEDAR_OUT=$(@D) CEDAR_DAMAGE=p1_shrunk $(MAGIC) flow/build.tcl > $(@D)/build.log 2>&1
+	@grep -q "^build: wrote" $(@D)/build.log || { tail -5 $(@D)/build.log; rm -f $@; exit 1; }
+
+$(P1)/cedar_pdff_1.lvs.spice: $(P1)/cedar_pdff_1.gds flow/extract.tcl
+	CEDAR_CELL=cedar_pdff_1 CEDAR_OUT=$(@D) CEDAR_MODE=lvs $(MAGIC) flow/extract.tcl > $(@D)/extract_lvs.log 2>&1
+
+$(P1)/cedar_pdff_1.pex.spice: $(P1)/cedar_pdff_1.gds flow/extract.tcl
+	CEDAR_CELL=cedar_pdff_1 CEDAR_OUT=$(@D) CEDAR_MODE=pex $(MAGIC) flow/extract.tcl > $(@D)/extract_pex.log 2>&1
+
+$(P1)/lvs.rpt: $(P1)/cedar_pdff_1.lvs.spice $(P1)/cedar_pdff_1.cdl flow/lvs.tcl flow/lvsjson.tcl
+	tclsh flow/lvs.tcl $< $(P1)/cedar_pdff_1.cdl cedar_pdff_1 $(@D) > $@ || true
+
+$(P1)/margins_%.tcl: $(P1)/cedar_pdff_1.pex.spice $(P1)/cedar_pdff_1.cdl $(MARGIN_SRC)
+	tclsh char/margins.tcl measure cedar_pdff_1 $* $< $(P1)/cedar_pdff_1.cdl $@
+
+$(P1)/capture.rpt: $(P1)/cedar_pdff_1.pex.spice cells/cedar_pdff_1/cedar_pdff_1.v char/capture.tcl $(CHAR_SRC)
+	tclsh char/capture.tcl cedar_pdff_1 tt_025C_1v80 $< cells/cedar_pdff_1/cedar_pdff_1.v 40 1 $@ || true
+	@test -s $@
+
+.PHONY: margins
+margins: $(foreach c,$(PULSED),$(foreach k,$(MARGIN_CORNERS),$(B)/$(c)/margins_$(k).tcl $(B)/$(c)/verify_$(k).rpt))
+ifneq ($(filter cedar_pdff_1,$(CELLS)),)
+damage: $(P1)/lvs.rpt $(P1)/capture.rpt $(P1)/margins_ss_100C_1v60.tcl \
+        $(B)/damage/margins/cedar_pdff_1/verify_ss_100C_1v60.rpt
+endif
+TEST_TARGETS += margins
+
+# the verify step's twin: a margins result that misreports every figure
+$(B)/damage/margins/cedar_pdff_1/margins_ss_100C_1v60.tcl: $(B)/cedar_pdff_1/margins_ss_100C_1v60.tcl tests/cases/misreport.tcl
+	tclsh tests/cases/misreport.tcl $< $@
+
+$(B)/damage/margins/cedar_pdff_1/verify_ss_100C_1v60.rpt: $(B)/damage/margins/cedar_pdff_1/margins_ss_100C_1v60.tcl $(B)/cedar_pdff_1/cedar_pdff_1.pex.spice $(MARGIN_SRC)
+	tclsh char/margins.tcl verify cedar_pdff_1 ss_100C_1v60 $(B)/cedar_pdff_1/cedar_pdff_1.pex.spice cells/cedar_pdff_1/cedar_pdff_1.cdl $@ $<

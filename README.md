@@ -42,7 +42,7 @@ its kit reference cell, and regenerates the committed views of every cell:
 | LEF | `cells/<cell>/<cell>.lef` | Magic `lef write` from the layout (`flow/lef.tcl`) |
 | Liberty, per corner | `cells/<cell>/<cell>__<corner>.lib` | `char/nldm.tcl` (ngspice) and `views/liberty.tcl` |
 | Verilog with `specify` | `cells/<cell>/<cell>.v` | `views/verilog.tcl` from `cells/library.tcl` |
-| datasheet | `cells/<cell>/<cell>.md` | `char/measure.tcl` (cell and kit reference) and `char/report.tcl` |
+| datasheet | `cells/<cell>/<cell>.md` | `char/measure.tcl` (cell and kit reference), `char/margins.tcl` and `char/report.tcl` |
 | figures not yet met | `docs/unmet.md` | `char/unmet.tcl` from the measurements and `char/goals.tcl` |
 
 and, in `build/` (ignored): GDS and `.mag` (`build/<cell>/`), extracted
@@ -66,6 +66,19 @@ that every check reports, then runs `tests/run.tcl` and `tests/checks/*.tcl`:
   max_capacitance at every corner, against the Verilog model in Icarus with the
   same stimulus; for a cell with an asynchronous reset or set, the pin is
   asserted and released in both clock phases, once during a pulse.
+- margins (`make margins`, `char/margins.tcl`), after extraction, for every
+  cell `cells/library.tcl` gives a pulse, at the three corners and
+  ss_n40C_1v60: the pulse's width at the latch (50% crossings of P); the
+  latch's minimum write width, by bisection on an ideal pulse (the generator
+  overridden: its clock held inactive, ideal sources on P and PB with the real
+  pulse's edges; a write counts when Q is within 10% of the new rail a period
+  later and never left that band); the margin (goal: 30% at both ss corners,
+  in `char/goals.tcl`); the writer's mean current over the keeper's at the
+  start of each write; the largest charge a 50 ps current pulse into the kept
+  node X holds with the latch closed (bisection). Each search's final bracket
+  is re-run as fresh decks: the pulse just below the minimum must not write,
+  the one at it must; the charge just above the one held must flip Q, that
+  one must not. One table per cell in its datasheet.
 - negative setup at tt; views equal to the committed ones; Liberty read by
   OpenSTA without warnings with a timed path through each cell, a setup check
   using the negative setup, and recovery and removal checks of the
@@ -95,7 +108,10 @@ that every check reports, then runs `tests/run.tcl` and `tests/checks/*.tcl`:
   `HOME` (strace) and writes nothing outside `build/`.
 - the damage suite: each check also runs on a damaged copy in `build/damage/`
   and must fail there (a li1 spacing cut by 0.01 um, a node's only contact
-  removed, an inner node cut, D and CLK swapped in the CDL and in the netlist,
+  removed, an inner node cut, cedar_pdff_1 with P1 lengthened to 1 um so that
+  the pulse collapses (drawn and described alike, so its LVS matches: its
+  margin and its capture must fail), the margins' search brackets moved past
+  their limits, D and CLK swapped in the CDL and in the netlist,
   the kit flop's positive setup, a Liberty with its delays halved, a Liberty
   without its constraint arcs, a Verilog model cut short, a LEF coordinate
   changed, a LEF pin moved off its shape, a LEF pin shrunk, an unknown site, a
@@ -104,7 +120,7 @@ that every check reports, then runs `tests/run.tcl` and `tests/checks/*.tcl`:
   dropped or a met figure added; a Makefile without its kit or cell guard; a
   release from a list with a row). One line per fault says caught or missed.
 
-One cell or one step: `make drc|lvs|pex|sim|measure|liberty|lef CELL=cedar_pdff_1`.
+One cell or one step: `make drc|lvs|pex|sim|measure|margins|liberty|lef CELL=cedar_pdff_1`.
 
 ## Dependencies
 
@@ -185,7 +201,7 @@ The characterisation is about two thirds of the CI time; the margin to the
 
 | path | what |
 |---|---|
-| `cells/library.tcl` | what each cell is: kind, pins, kit reference, max output load |
+| `cells/library.tcl` | what each cell is: kind, pins, kit reference, max output load; for a pulsed cell its pulse nets, kept node and fighting devices |
 | `cells/<cell>/<cell>.cdl` | hand-written schematic, the LVS reference, with the sizing rationale |
 | `cells/<cell>/<cell>.tcl` | the Magic drawing of the cell |
 | `tech/rules.tcl` | the design rules and grid the layout library uses |
@@ -196,7 +212,7 @@ The characterisation is about two thirds of the CI time; the margin to the
 | `.ci/run`, `.ci/deps` | CI's entry point and the list of dependencies |
 | `VERSION` | the version `make release` packs |
 | `flow/` | build, DRC, LVS, extraction, LEF, test arrays, kit reference cells, checks; `flow/block/` the block |
-| `char/` | ngspice driver, models, flop benches, characterisation, capture test, datasheet |
+| `char/` | ngspice driver, models, flop benches, characterisation, margins, capture test, datasheet |
 | `views/` | Verilog and Liberty writers |
 | `mk/` | Make fragments: LEF, Liberty, pin access, damage, look-alike check, block, unmet list and release, bad-input guards, HOME |
 | `tests/run.tcl`, `tests/checks/` | the checks; `tests/cases/` the planted faults and the block's RTL |

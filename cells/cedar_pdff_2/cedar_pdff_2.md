@@ -62,6 +62,27 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 | leakage, mean of 4 states (nW) | 0.08 | 0.12 | 0.7 |
 | area (um2) | 22.52 | 21.27 | 1.06 |
 
+## Margins
+
+After extraction. Pulse: the width of P at the latch between its 50% crossings
+(the real generator, the bench's clock; 0: the pulse collapsed). Minimum write
+width: the narrowest ideal pulse that writes both values, by bisection; the
+generator is overridden (its clock held inactive, ideal sources on P and
+PB with the real pulse's edges); a write counts when Q is within 10% of
+the new rail a period later and never left that band. Margin: pulse / minimum
+write width - 1. Fight: the writer's mean current over the keeper's, from the
+writer turning on to X crossing 50% ("helps": the keeper, fed from the
+pulse nets, carries the write's way). Noise: the largest charge a
+50 ps current pulse into X holds with the latch closed, the lesser
+of Q=0 and Q=1 (Q never crosses 50%).
+
+| corner | pulse (ps) | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 400 | 219 | +83% | helps | 1.39 | 12.08 |
+| ss_100C_1v60 | 640 | 381 | +68% | helps | 1.5 | 10.57 |
+| ff_n40C_1v95 | 332 | 148 | +124% | helps | 1.39 | 13.32 |
+| ss_n40C_1v60 | 1761 | 905 | +95% | helps | 0.92 | 10.97 |
+
 ## Targets
 
 - Tsu+Tcq at tt_025C_1v80: 0.41 x (180 against 438 ps) (goal <= 0.60 x dfxtp_2's): met
@@ -70,4 +91,6 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 - energy per cycle, D idle, at tt_025C_1v80: 3.57 x (126.6 against 35.5 fJ) (goal <= 1.00 x dfxtp_2's): **missed** (docs/unmet.md)
 - setup at tt_025C_1v80: -131 ps (goal < 0 ps): met
 - largest load on the output: 140 fF (max_capacitance, captures held at every corner) (goal >= 303 fF (dfxtp_2's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
+- write margin at ss_100C_1v60: +68% (pulse 640 ps, minimum write width 381 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
+- write margin at ss_n40C_1v60: +95% (pulse 1761 ps, minimum write width 905 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
 - capture at ss_n40C_1v60: not captured (Q differs from the Verilog model) (goal 40 random bits captured after extraction): **missed** (docs/unmet.md)

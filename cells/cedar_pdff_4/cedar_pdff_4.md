@@ -62,6 +62,27 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 | leakage, mean of 4 states (nW) | 0.10 | 0.13 | 0.82 |
 | area (um2) | 25.02 | 23.77 | 1.05 |
 
+## Margins
+
+After extraction. Pulse: the width of P at the latch between its 50% crossings
+(the real generator, the bench's clock; 0: the pulse collapsed). Minimum write
+width: the narrowest ideal pulse that writes both values, by bisection; the
+generator is overridden (its clock held inactive, ideal sources on P and
+PB with the real pulse's edges); a write counts when Q is within 10% of
+the new rail a period later and never left that band. Margin: pulse / minimum
+write width - 1. Fight: the writer's mean current over the keeper's, from the
+writer turning on to X crossing 50% ("helps": the keeper, fed from the
+pulse nets, carries the write's way). Noise: the largest charge a
+50 ps current pulse into X holds with the latch closed, the lesser
+of Q=0 and Q=1 (Q never crosses 50%).
+
+| corner | pulse (ps) | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 413 | 273 | +51% | helps | 1.81 | 16.77 |
+| ss_100C_1v60 | 650 | 459 | +42% | helps | 2.01 | 14.67 |
+| ff_n40C_1v95 | 351 | 184 | +91% | helps | 1.74 | 18.71 |
+| ss_n40C_1v60 | 1763 | 923 | +91% | helps | 1.25 | 15.40 |
+
 ## Targets
 
 - Tsu+Tcq at tt_025C_1v80: 0.44 x (205 against 469 ps) (goal <= 0.60 x dfxtp_4's): met
@@ -70,4 +91,6 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 - energy per cycle, D idle, at tt_025C_1v80: 3.76 x (127.4 against 33.9 fJ) (goal <= 1.00 x dfxtp_4's): **missed** (docs/unmet.md)
 - setup at tt_025C_1v80: -127 ps (goal < 0 ps): met
 - largest load on the output: 260 fF (max_capacitance, captures held at every corner) (goal >= 547 fF (dfxtp_4's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
+- write margin at ss_100C_1v60: +42% (pulse 650 ps, minimum write width 459 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
+- write margin at ss_n40C_1v60: +91% (pulse 1763 ps, minimum write width 923 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
 - capture at ss_n40C_1v60: not captured (Q differs from the Verilog model) (goal 40 random bits captured after extraction): **missed** (docs/unmet.md)

@@ -63,6 +63,27 @@ dfrtn_1's RESET_B is held inactive (high) throughout.
 | leakage, mean of 4 states (nW) | 0.06 | 0.13 | 0.45 |
 | area (um2) | 20.02 | 25.02 | 0.8 |
 
+## Margins
+
+After extraction. Pulse: the width of P at the latch between its 50% crossings
+(the real generator, the bench's clock; 0: the pulse collapsed). Minimum write
+width: the narrowest ideal pulse that writes both values, by bisection; the
+generator is overridden (its clock held inactive, ideal sources on P and
+PB with the real pulse's edges); a write counts when Q is within 10% of
+the new rail a period later and never left that band. Margin: pulse / minimum
+write width - 1. Fight: the writer's mean current over the keeper's, from the
+writer turning on to X crossing 50% ("helps": the keeper, fed from the
+pulse nets, carries the write's way). Noise: the largest charge a
+50 ps current pulse into X holds with the latch closed, the lesser
+of Q=0 and Q=1 (Q never crosses 50%).
+
+| corner | pulse (ps) | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 374 | 206 | +81% | helps | 2.17 | 8.10 |
+| ss_100C_1v60 | 676 | 403 | +68% | helps | 2.67 | 7.08 |
+| ff_n40C_1v95 | 200 | 130 | +54% | helps | 2.56 | 9.03 |
+| ss_n40C_1v60 | 669 | 511 | +31% | helps | 1.77 | 7.00 |
+
 ## Targets
 
 - Tsu+Tcq at tt_025C_1v80: 0.37 x (196 against 534 ps) (goal <= 0.60 x dfrtn_1's): met
@@ -71,4 +92,6 @@ dfrtn_1's RESET_B is held inactive (high) throughout.
 - energy per cycle, D idle, at tt_025C_1v80: 2.46 x (89.8 against 36.6 fJ) (goal <= 1.00 x dfrtn_1's): **missed** (docs/unmet.md)
 - setup at tt_025C_1v80: -192 ps (goal < 0 ps): met
 - largest load on the output: 50 fF (max_capacitance, captures held at every corner) (goal >= 175 fF (dfrtn_1's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
+- write margin at ss_100C_1v60: +68% (pulse 676 ps, minimum write width 403 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
+- write margin at ss_n40C_1v60: +31% (pulse 669 ps, minimum write width 511 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
 - capture at ss_n40C_1v60: captured (goal 40 random bits captured after extraction): met

@@ -72,6 +72,27 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 | leakage, mean of 4 states (nW) | 0.11 | 0.13 | 0.83 |
 | area (um2) | 26.28 | 26.28 | 1.0 |
 
+## Margins
+
+After extraction. Pulse: the width of P at the latch between its 50% crossings
+(the real generator, the bench's clock; 0: the pulse collapsed). Minimum write
+width: the narrowest ideal pulse that writes both values, by bisection; the
+generator is overridden (its clock held inactive, ideal sources on P and
+PB with the real pulse's edges); a write counts when Q is within 10% of
+the new rail a period later and never left that band. Margin: pulse / minimum
+write width - 1. Fight: the writer's mean current over the keeper's, from the
+writer turning on to X crossing 50% ("helps": the keeper, fed from the
+pulse nets, carries the write's way). Noise: the largest charge a
+50 ps current pulse into X holds with the latch closed, the lesser
+of Q=0 and Q=1 (Q never crosses 50%).
+
+| corner | pulse (ps) | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 401 | 208 | +93% | helps | 1.31 | 11.51 |
+| ss_100C_1v60 | 640 | 381 | +68% | helps | 1.45 | 10.20 |
+| ff_n40C_1v95 | 336 | 134 | +150% | helps | 1.32 | 12.69 |
+| ss_n40C_1v60 | 1784 | 847 | +111% | helps | 0.95 | 10.07 |
+
 ## Targets
 
 - Tsu+Tcq at tt_025C_1v80: 0.41 x (228 against 553 ps) (goal <= 0.60 x dfstp_1's): met
@@ -80,4 +101,6 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 - energy per cycle, D idle, at tt_025C_1v80: 3.48 x (125.8 against 36.1 fJ) (goal <= 1.00 x dfstp_1's): **missed** (docs/unmet.md)
 - setup at tt_025C_1v80: -143 ps (goal < 0 ps): met
 - largest load on the output: 50 fF (max_capacitance, captures held at every corner) (goal >= 168 fF (dfstp_1's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
+- write margin at ss_100C_1v60: +68% (pulse 640 ps, minimum write width 381 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
+- write margin at ss_n40C_1v60: +111% (pulse 1784 ps, minimum write width 847 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
 - capture at ss_n40C_1v60: not captured (Q differs from the Verilog model) (goal 40 random bits captured after extraction): **missed** (docs/unmet.md)
