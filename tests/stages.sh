@@ -5,7 +5,7 @@
 # Prints "stage <name> <seconds> s" per stage, then the checks' last line.
 cd "$(dirname "$0")/.." || exit 2
 J=$(nproc)
-for stage in layout drc lvs pex sim measure liberty lef pinaccess damage; do
+for stage in layout drc lvs pex sim measure margins liberty lef pinaccess damage; do
     t0=$(date +%s)
     make -k -j"$J" "$stage" > "build/stage_$stage.log" 2>&1 || echo "stage $stage had failures (build/stage_$stage.log)"
     echo "stage $stage $(( $(date +%s) - t0 )) s"
