@@ -162,40 +162,41 @@ source altered per trial).
 
 ## Time
 
-Measured on this project's machine (x86-64, 8 cores) on a clean clone of main,
-restricted to two cores with `HOME` an empty folder: `taskset -c 2,3
-tests/stages.sh` (each stage after the other, each running its own steps on
-both cores; `make test` alone overlaps them). `env HOME=$(mktemp -d) CI=true
-taskset -c 0,1 bash .ci/run` on a clean clone of the same main plus one check:
-1923 s (32.1 min), `296 passed, 0 failed`, and `HOME` still empty after.
+Measured on this project's machine (x86-64, 8 cores) on clean clones of main,
+each restricted to two cores with `HOME` an empty folder, both at the same time
+(so each ran slower than it would alone): `env HOME=<empty> CI=true taskset -c
+0,1 bash .ci/run` took 2888 s (48.1 min), `418 passed, 0 failed`, with `HOME`
+still empty after; `taskset -c 2,3 tests/stages.sh` (each stage after the
+other, each running its own steps on both cores; `make test` alone overlaps
+them):
 
 | stage | what | seconds |
 |---|---|---:|
 | layout | Magic drawing of 6 cells, kit cells read from the kit GDS | 2 |
-| drc | Magic and KLayout DRC, cell between taps and abutment array | 52 |
-| lvs | extraction and netgen | 1 |
+| drc | Magic and KLayout DRC, cell between taps and abutment array | 53 |
+| lvs | extraction and netgen | 2 |
 | pex | extraction with R and C | 2 |
-| sim | capture tests at tt and ss, at max_capacitance at three corners, at the probed ss_n40C_1v60 | 83 |
-| measure | characterisation (18 cell-corners) and kit reference benches, datasheets, unmet list | 1280 |
-| liberty, lef, pinaccess | writers, OpenSTA and OpenROAD reads, pin access | 2 |
-| damage | planted faults | 60 |
-| rest of `make test` | block (ORFS, merged GDS DRC/LVS/STA), re-simulation, look-alike XOR, bad-input guards, HOME, release, checks | 518 |
-| total | `295 passed, 0 failed` | 2000 (33.3 min) |
+| sim | capture tests at tt and ss, at max_capacitance at three corners, at the probed ss_n40C_1v60 | 76 |
+| measure | characterisation (18 cell-corners) and kit reference benches | 1543 |
+| margins | pulse width, write width, fight and noise (24 cell-corners), and their verification | 459 |
+| liberty, lef, pinaccess | writers, OpenSTA and OpenROAD reads, pin access | 4 |
+| damage | planted faults | 107 |
+| rest of `make test` | datasheets, unmet list, block (ORFS, merged GDS DRC/LVS/STA), re-simulation, look-alike XOR, bad-input guards, HOME, release, checks | 623 |
+| total | `418 passed, 0 failed` | 2871 (47.9 min) |
 
 Characterisation time per cell and corner in that run (two characterisations
 sharing the two cores, each at about half speed), seconds:
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---:|---:|---:|
-| cedar_pdff_1 | 96 | 98 | 95 |
-| cedar_pdff_2 | 132 | 144 | 136 |
-| cedar_pdff_4 | 183 | 191 | 151 |
-| cedar_pdffn_1 | 107 | 87 | 81 |
-| cedar_pdffr_1 | 168 | 167 | 141 |
-| cedar_pdffs_1 | 155 | 178 | 149 |
+| cedar_pdff_1 | 108 | 107 | 111 |
+| cedar_pdff_2 | 146 | 130 | 131 |
+| cedar_pdff_4 | 163 | 169 | 164 |
+| cedar_pdffn_1 | 104 | 114 | 108 |
+| cedar_pdffr_1 | 205 | 233 | 203 |
+| cedar_pdffs_1 | 274 | 258 | 216 |
 
-The characterisation is about two thirds of the CI time; the margin to the
-60-minute limit on two cores is about 26 minutes.
+The characterisation is about half the CI time, the margins a sixth.
 
 ## Layout of the repository
 
