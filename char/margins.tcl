@@ -20,11 +20,12 @@
 #                 bisection to `wres`, for each value written; the minimum
 #                 write width is the wider of the two.
 #   margin        pulse width / minimum write width - 1.
-#   fight         in the pulse-width bench, at the start of each write (the
-#                 writer's clocked gate net crossing 50% towards on), the
-#                 writer's current over the current with which the keeper
-#                 device holds the old value; a keeper whose current helps
-#                 the write (its rails are the pulse nets) has no ratio.
+#   fight         in the pulse-width bench, over the start of each write
+#                 (from the writer's clocked gate net crossing 50% towards on
+#                 to the kept node's 50% crossing), the writer's mean current
+#                 over the keeper device's mean current towards the old
+#                 value; a keeper whose current helps the write (its rails
+#                 are the pulse nets) has no ratio ("helps").
 #   noise         the latch closed (clock inactive, the real generator), D at
 #                 the opposite value: a current pulse of `nwidth` (50%
 #                 points, `nramp` edges) into the kept node, in the direction
