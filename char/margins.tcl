@@ -446,7 +446,9 @@ proc margins::verify {cell cornername netlist cdl m} {
                 lappend widths $width
                 lappend lines [format "pulse q=%d reported %.1f ps remeasured %.1f ps" $q [expr {[dict get $m pulse_widths q$q]*1e12}] [expr {$width*1e12}]]
                 set again [expr {[dict exists $res qw$k] && [dict exists $res qk$k] ? [dict get [fightratio [dict get $devs $q] [dict get $res qw$k] [dict get $res qk$k]] ratio] : "-"}]
-                lappend lines "fight q=$q reported [fightword [dict get $m fight q$q]] remeasured [expr {[string is double -strict $again] ? [format %.3f $again] : ($again eq "" ? "helps" : "-")}]"
+                set word [expr {$again eq "" ? "helps" : "-"}]
+                if {[string is double -strict $again]} { set word [format %.3f $again] }
+                lappend lines "fight q=$q reported [fightword [dict get $m fight q$q]] remeasured $word"
             }
             # the width the margin uses: the narrower
             lappend lines [format "pulse q=either reported %.1f ps remeasured %.1f ps" [expr {[dict get $m pulse_width]*1e12}] [expr {[tcl::mathfunc::min {*}$widths]*1e12}]]

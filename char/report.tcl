@@ -54,7 +54,8 @@ foreach {k sec v t} $::corners {
     foreach {key label scale fmt} $rows {
         set x [dict get $a $key]; set y [dict get $b $key]
         # a ratio of constraints, whose sign is their meaning, says nothing
-        set r [expr {$key ni {setup hold dmin recovery removal} && $y != 0 && $x*$y > 0 ? [format %.2f [expr {$x/$y}]] : "-"}]
+        set r "-"
+        if {$key ni {setup hold dmin recovery removal} && $y != 0 && $x*$y > 0} { set r [format %.2f [expr {$x/$y}]] }
         append md "| $label | [format $fmt [expr {$x*$scale}]] | [format $fmt [expr {$y*$scale}]] | $r |\n"
     }
 }
@@ -82,7 +83,12 @@ if {[dict exists $info pulse]} {
         set fights {}
         foreach q {q1 q0} {
             set f [dict get $m fight $q]
-            lappend fights [expr {[dict get $f ratio] ne "" ? [format %.2f [dict get $f ratio]] : ([dict get $f keeper] ne "" ? "helps" : "-")}]
+            # (not through expr, which would make "1.50" the number 1.5)
+            if {[dict get $f ratio] ne ""} {
+                lappend fights [format %.2f [dict get $f ratio]]
+            } else {
+                lappend fights [expr {[dict get $f keeper] ne "" ? "helps" : "-"}]
+            }
         }
         append md [format "| %s | %.0f | %.0f | %+.0f%% | %s | %s | %.2f |\n" $k [expr {[dict get $m pulse_width]*1e12}] \
             [expr {[dict get $m write_min]*1e12}] [expr {[dict get $m margin]*100}] {*}$fights [expr {[dict get $m noise_held]*1e15}]]

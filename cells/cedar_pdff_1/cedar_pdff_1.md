@@ -44,7 +44,7 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 | Tsu + Tcq, worst data edge (ps) | 311 | 724 | 0.43 |
 | Dmin = Th - Tcq (ps) | 197 | -566 | - |
 | energy/cycle, D toggling (fJ) | 110.0 | 62.7 | 1.75 |
-| energy/cycle, D idle (fJ) | 95.3 | 28.0 | 3.4 |
+| energy/cycle, D idle (fJ) | 95.3 | 28.0 | 3.40 |
 | leakage, mean of 4 states (nW) | 0.07 | 0.09 | 0.74 |
 | area (um2) | 21.27 | 20.02 | 1.06 |
 

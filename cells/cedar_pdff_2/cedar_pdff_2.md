@@ -59,7 +59,7 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 | Dmin = Th - Tcq (ps) | 187 | -256 | - |
 | energy/cycle, D toggling (fJ) | 194.7 | 99.5 | 1.96 |
 | energy/cycle, D idle (fJ) | 169.3 | 41.4 | 4.09 |
-| leakage, mean of 4 states (nW) | 0.08 | 0.12 | 0.7 |
+| leakage, mean of 4 states (nW) | 0.08 | 0.12 | 0.70 |
 | area (um2) | 22.52 | 21.27 | 1.06 |
 
 ## Margins
@@ -79,7 +79,7 @@ of Q=0 and Q=1 (Q never crosses 50%).
 | corner | pulse (ps) | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
 |---|---:|---:|---:|---:|---:|---:|
 | tt_025C_1v80 | 400 | 219 | +83% | helps | 1.39 | 12.08 |
-| ss_100C_1v60 | 640 | 381 | +68% | helps | 1.5 | 10.57 |
+| ss_100C_1v60 | 640 | 381 | +68% | helps | 1.50 | 10.57 |
 | ff_n40C_1v95 | 332 | 148 | +124% | helps | 1.39 | 13.32 |
 | ss_n40C_1v60 | 1761 | 905 | +95% | helps | 0.92 | 10.97 |
 

@@ -33,21 +33,21 @@ dfrtn_1's RESET_B is held inactive (high) throughout.
 | energy/cycle, D toggling (fJ) | 109.9 | 81.3 | 1.35 |
 | energy/cycle, D idle (fJ) | 89.8 | 36.6 | 2.46 |
 | leakage, mean of 4 states (nW) | 0.04 | 0.09 | 0.51 |
-| area (um2) | 20.02 | 25.02 | 0.8 |
+| area (um2) | 20.02 | 25.02 | 0.80 |
 
 ## ss_100C_1v60
 
 | | cedar_pdffn_1 | dfrtn_1 | ratio |
 |---|---:|---:|---:|
-| Tcq, worst of Q rise/fall (ps) | 698 | 700 | 1.0 |
+| Tcq, worst of Q rise/fall (ps) | 698 | 700 | 1.00 |
 | setup, worst of D rise/fall (ps) | -294 | 310 | - |
 | hold, worst of D rise/fall (ps) | 717 | 113 | - |
 | Tsu + Tcq, worst data edge (ps) | 309 | 919 | 0.34 |
 | Dmin = Th - Tcq (ps) | 115 | -496 | - |
-| energy/cycle, D toggling (fJ) | 89.4 | 63.7 | 1.4 |
+| energy/cycle, D toggling (fJ) | 89.4 | 63.7 | 1.40 |
 | energy/cycle, D idle (fJ) | 73.5 | 28.9 | 2.54 |
-| leakage, mean of 4 states (nW) | 0.06 | 0.09 | 0.6 |
-| area (um2) | 20.02 | 25.02 | 0.8 |
+| leakage, mean of 4 states (nW) | 0.06 | 0.09 | 0.60 |
+| area (um2) | 20.02 | 25.02 | 0.80 |
 
 ## ff_n40C_1v95
 
@@ -58,10 +58,10 @@ dfrtn_1's RESET_B is held inactive (high) throughout.
 | hold, worst of D rise/fall (ps) | 300 | 63 | - |
 | Tsu + Tcq, worst data edge (ps) | 149 | 357 | 0.42 |
 | Dmin = Th - Tcq (ps) | 6 | -199 | - |
-| energy/cycle, D toggling (fJ) | 124.3 | 95.7 | 1.3 |
+| energy/cycle, D toggling (fJ) | 124.3 | 95.7 | 1.30 |
 | energy/cycle, D idle (fJ) | 100.9 | 42.7 | 2.36 |
 | leakage, mean of 4 states (nW) | 0.06 | 0.13 | 0.45 |
-| area (um2) | 20.02 | 25.02 | 0.8 |
+| area (um2) | 20.02 | 25.02 | 0.80 |
 
 ## Margins
 

@@ -33,10 +33,10 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 | recovery, RESET_B release to the edge (ps) | -233 | -171 | - |
 | removal, the edge to RESET_B release (ps) | 441 | 237 | - |
 | RESET_B fall to Q (ps) | 158 | 212 | 0.74 |
-| energy/cycle, D toggling (fJ) | 153.8 | 81.1 | 1.9 |
-| energy/cycle, D idle (fJ) | 131.9 | 36.6 | 3.6 |
+| energy/cycle, D toggling (fJ) | 153.8 | 81.1 | 1.90 |
+| energy/cycle, D idle (fJ) | 131.9 | 36.6 | 3.60 |
 | leakage, mean of 4 states (nW) | 0.09 | 0.09 | 0.99 |
-| area (um2) | 25.02 | 25.02 | 1.0 |
+| area (um2) | 25.02 | 25.02 | 1.00 |
 
 ## ss_100C_1v60
 
@@ -45,7 +45,7 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 | Tcq, worst of Q rise/fall (ps) | 691 | 637 | 1.09 |
 | setup, worst of D rise/fall (ps) | -257 | 240 | - |
 | hold, worst of D rise/fall (ps) | 818 | -62 | - |
-| Tsu + Tcq, worst data edge (ps) | 352 | 877 | 0.4 |
+| Tsu + Tcq, worst data edge (ps) | 352 | 877 | 0.40 |
 | Dmin = Th - Tcq (ps) | 216 | -651 | - |
 | recovery, RESET_B release to the edge (ps) | -367 | -274 | - |
 | removal, the edge to RESET_B release (ps) | 646 | 387 | - |
@@ -53,7 +53,7 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 | energy/cycle, D toggling (fJ) | 118.7 | 63.7 | 1.86 |
 | energy/cycle, D idle (fJ) | 100.8 | 29.0 | 3.48 |
 | leakage, mean of 4 states (nW) | 0.12 | 0.09 | 1.23 |
-| area (um2) | 25.02 | 25.02 | 1.0 |
+| area (um2) | 25.02 | 25.02 | 1.00 |
 
 ## ff_n40C_1v95
 
@@ -69,8 +69,8 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 | RESET_B fall to Q (ps) | 124 | 154 | 0.81 |
 | energy/cycle, D toggling (fJ) | 197.9 | 95.2 | 2.08 |
 | energy/cycle, D idle (fJ) | 175.9 | 42.8 | 4.11 |
-| leakage, mean of 4 states (nW) | 0.14 | 0.13 | 1.1 |
-| area (um2) | 25.02 | 25.02 | 1.0 |
+| leakage, mean of 4 states (nW) | 0.14 | 0.13 | 1.10 |
+| area (um2) | 25.02 | 25.02 | 1.00 |
 
 ## Margins
 

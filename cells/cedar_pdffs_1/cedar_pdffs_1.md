@@ -36,7 +36,7 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 | energy/cycle, D toggling (fJ) | 154.1 | 87.6 | 1.76 |
 | energy/cycle, D idle (fJ) | 125.8 | 36.1 | 3.48 |
 | leakage, mean of 4 states (nW) | 0.09 | 0.10 | 0.89 |
-| area (um2) | 26.28 | 26.28 | 1.0 |
+| area (um2) | 26.28 | 26.28 | 1.00 |
 
 ## ss_100C_1v60
 
@@ -53,7 +53,7 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 | energy/cycle, D toggling (fJ) | 119.7 | 69.0 | 1.73 |
 | energy/cycle, D idle (fJ) | 95.9 | 28.6 | 3.35 |
 | leakage, mean of 4 states (nW) | 0.10 | 0.10 | 0.99 |
-| area (um2) | 26.28 | 26.28 | 1.0 |
+| area (um2) | 26.28 | 26.28 | 1.00 |
 
 ## ff_n40C_1v95
 
@@ -68,9 +68,9 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 | removal, the edge to SET_B release (ps) | 525 | 102 | - |
 | SET_B fall to Q (ps) | 55 | 243 | 0.23 |
 | energy/cycle, D toggling (fJ) | 196.6 | 102.8 | 1.91 |
-| energy/cycle, D idle (fJ) | 168.2 | 42.0 | 4.0 |
+| energy/cycle, D idle (fJ) | 168.2 | 42.0 | 4.00 |
 | leakage, mean of 4 states (nW) | 0.11 | 0.13 | 0.83 |
-| area (um2) | 26.28 | 26.28 | 1.0 |
+| area (um2) | 26.28 | 26.28 | 1.00 |
 
 ## Margins
 
