@@ -163,12 +163,12 @@ source altered per trial).
 ## Time
 
 Measured on this project's machine (x86-64, 8 cores) on clean clones of main,
-each restricted to two cores with `HOME` an empty folder, both at the same time
-(so each ran slower than it would alone): `env HOME=<empty> CI=true taskset -c
-0,1 bash .ci/run` took 2888 s (48.1 min), `418 passed, 0 failed`, with `HOME`
-still empty after; `taskset -c 2,3 tests/stages.sh` (each stage after the
-other, each running its own steps on both cores; `make test` alone overlaps
-them):
+each restricted to two cores with `HOME` an empty folder: `env HOME=<empty>
+CI=true taskset -c 0,1 bash .ci/run` took 2887 s (48.1 min) alone, `418
+passed, 0 failed`, with `HOME` still empty after (2888 s with the stage run
+below on two other cores at the same time); `taskset -c 2,3 tests/stages.sh`
+(each stage after the other, each running its own steps on both cores; `make
+test` alone overlaps them):
 
 | stage | what | seconds |
 |---|---|---:|
@@ -196,7 +196,8 @@ sharing the two cores, each at about half speed), seconds:
 | cedar_pdffr_1 | 205 | 233 | 203 |
 | cedar_pdffs_1 | 274 | 258 | 216 |
 
-The characterisation is about half the CI time, the margins a sixth.
+The characterisation is about half the CI time, the margins a sixth; the
+margin to the 60-minute limit on two cores is about 12 minutes.
 
 ## Layout of the repository
 
