@@ -1,6 +1,8 @@
 # Planted layout faults beyond the li1 spacing cut (tests/cases/damage.tcl):
 # a node's only contact removed must fail LVS; an inner node cut must fail LVS
-# and the capture simulation of the damaged extraction.
+# and the capture simulation of the damaged extraction. $(3), where given, is
+# the CDL the damaged layout is compared with (a fault drawn and described
+# alike); by default the cell's own.
 define DAMAGE_RULES
 $(B)/damage/$(2)/$(1)/$(1).gds: cells/$(1)/$(1).tcl tests/cases/damage.tcl $(LAYOUT_SRC) | check-env
 	@mkdir -p $$(@D)
@@ -13,8 +15,8 @@ $(B)/damage/$(2)/$(1)/$(1).lvs.spice: $(B)/damage/$(2)/$(1)/$(1).gds flow/extrac
 $(B)/damage/$(2)/$(1)/$(1).pex.spice: $(B)/damage/$(2)/$(1)/$(1).gds flow/extract.tcl
 	CEDAR_CELL=$(1) CEDAR_OUT=$$(@D) CEDAR_MODE=pex $(MAGIC) flow/extract.tcl > $$(@D)/extract_pex.log 2>&1
 
-$(B)/damage/$(2)/$(1)/lvs.rpt: $(B)/damage/$(2)/$(1)/$(1).lvs.spice cells/$(1)/$(1).cdl flow/lvs.tcl flow/lvsjson.tcl
-	tclsh flow/lvs.tcl $$< cells/$(1)/$(1).cdl $(1) $$(@D) > $$@ || true
+$(B)/damage/$(2)/$(1)/lvs.rpt: $(B)/damage/$(2)/$(1)/$(1).lvs.spice $(or $(3),cells/$(1)/$(1).cdl) flow/lvs.tcl flow/lvsjson.tcl
+	tclsh flow/lvs.tcl $$< $(or $(3),cells/$(1)/$(1).cdl) $(1) $$(@D) > $$@ || true
 
 $(B)/damage/$(2)/$(1)/capture.rpt: $(B)/damage/$(2)/$(1)/$(1).pex.spice cells/$(1)/$(1).v char/capture.tcl
 	tclsh char/capture.tcl $(1) tt_025C_1v80 $$< cells/$(1)/$(1).v 40 1 $$@ || true

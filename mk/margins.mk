@@ -28,26 +28,10 @@ P1 := $(B)/damage/p1_shrunk/cedar_pdff_1
 $(P1)/cedar_pdff_1.cdl: cells/cedar_pdff_1/cedar_pdff_1.cdl tests/cases/resize.tcl tests/cases/damage.tcl
 	tclsh tests/cases/resize.tcl $< $@ cedar_pdff_1 p1_shrunk
 
-$(P1)/cedar_pdff_1.gds: cells/cedar_pdff_1/cedar_pdff_1.tcl tests/cases/damage.tcl $(LAYOUT_SRC) | check-env
-	@mkdir -p $(@D)
-	CEDAR_CELL=cedar_pdff_1 CEDAR_OUT=$(@D) CEDAR_DAMAGE=p1_shrunk $(MAGIC) flow/build.tcl > $(@D)/build.log 2>&1
-	@grep -q "^build: wrote" $(@D)/build.log || { tail -5 $(@D)/build.log; rm -f $@; exit 1; }
-
-$(P1)/cedar_pdff_1.lvs.spice: $(P1)/cedar_pdff_1.gds flow/extract.tcl
-	CEDAR_CELL=cedar_pdff_1 CEDAR_OUT=$(@D) CEDAR_MODE=lvs $(MAGIC) flow/extract.tcl > $(@D)/extract_lvs.log 2>&1
-
-$(P1)/cedar_pdff_1.pex.spice: $(P1)/cedar_pdff_1.gds flow/extract.tcl
-	CEDAR_CELL=cedar_pdff_1 CEDAR_OUT=$(@D) CEDAR_MODE=pex $(MAGIC) flow/extract.tcl > $(@D)/extract_pex.log 2>&1
-
-$(P1)/lvs.rpt: $(P1)/cedar_pdff_1.lvs.spice $(P1)/cedar_pdff_1.cdl flow/lvs.tcl flow/lvsjson.tcl
-	tclsh flow/lvs.tcl $< $(P1)/cedar_pdff_1.cdl cedar_pdff_1 $(@D) > $@ || true
+$(eval $(call DAMAGE_RULES,cedar_pdff_1,p1_shrunk,$(P1)/cedar_pdff_1.cdl))
 
 $(P1)/margins_%.tcl: $(P1)/cedar_pdff_1.pex.spice $(P1)/cedar_pdff_1.cdl $(MARGIN_SRC)
 	tclsh char/margins.tcl measure cedar_pdff_1 $* $< $(P1)/cedar_pdff_1.cdl $@
-
-$(P1)/capture.rpt: $(P1)/cedar_pdff_1.pex.spice cells/cedar_pdff_1/cedar_pdff_1.v char/capture.tcl $(CHAR_SRC)
-	tclsh char/capture.tcl cedar_pdff_1 tt_025C_1v80 $< cells/cedar_pdff_1/cedar_pdff_1.v 40 1 $@ || true
-	@test -s $@
 
 .PHONY: margins
 margins: $(foreach c,$(PULSED),$(foreach k,$(MARGIN_CORNERS),$(B)/$(c)/margins_$(k).tcl $(B)/$(c)/verify_$(k).rpt))
