@@ -32,6 +32,9 @@ ifdef CELL
   CELLS := $(CELL)
 endif
 SIM_CORNERS := tt_025C_1v80 ss_100C_1v60
+# the sources: what git tracks, less the views make writes. Checks that copy
+# the whole tree (guards, HOME) are made again when any of them changes.
+SOURCES = $(filter-out $(VIEWS),$(wildcard $(shell git ls-files 2>/dev/null)))
 
 # each cell's kit reference (cells/library.tcl), measured beside it
 REFS := $(shell tclsh flow/refs.tcl $(CELLS))
@@ -54,8 +57,10 @@ KIT_GDS := $(KIT_HD)/gds/sky130_fd_sc_hd.gds
 
 # Fragments in mk/ add views (VIEWS), targets the checks read (TEST_TARGETS)
 # and their own rules.
-VIEWS        := $(foreach c,$(CELLS),cells/$(c)/$(c).md cells/$(c)/$(c).v)
+VIEWS        := $(foreach c,$(CELLS),cells/$(c)/$(c).md cells/$(c)/$(c).v) tests/README.md
 TEST_TARGETS := all drc lvs sim damage
+# (prerequisites written $$(X) are read once every fragment has added to X)
+.SECONDEXPANSION:
 include $(sort $(wildcard mk/*.mk))
 
 all: views
@@ -170,10 +175,18 @@ pex:     $(foreach c,$(CELLS),$(B)/$(c)/$(c).pex.spice)
 measure: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/meas_$(k).tcl))
 
 # every check reports even when a build step fails: the sub-make keeps going
-# and the checks name what is missing
+# and the checks name what is missing. `checked` is everything the checks
+# read: tests/run.tcl asks make (-n) which of it this run did not build, and a
+# check that reads such a file fails.
+.PHONY: checked
+checked: $(TEST_TARGETS)
 test:
-	-$(MAKE) -k $(TEST_TARGETS)
+	-$(MAKE) -k checked
 	tclsh tests/run.tcl
+
+# the listing of the checks (tests/run.tcl --list)
+tests/README.md: tests/run.tcl $(wildcard tests/checks/*.tcl tests/cases/*.tcl tests/cases/*/*.tcl) char/goals.tcl cells/library.tcl char/corners.tcl docs/unmet.md .ci/deps
+	tclsh tests/run.tcl --list > $@.tmp && mv $@.tmp $@
 
 clean:
 	rm -rf $(B)

@@ -13,6 +13,7 @@ namespace eval goals {
     #   kind     ratio:    key of the derived figures (goals::figures) at corner,
     #                      over the kit reference's, at most `limit`
     #            negative: key at corner below zero
+    #            atmost:   key at corner at most `limit` (in the key's unit, s)
     #            load:     the cell's max_capacitance at least the kit
     #                      reference's (its Liberty at corner)
     #            capture:  the capture bench after extraction matches at corner
@@ -40,6 +41,10 @@ namespace eval goals {
             figure "setup at tt_025C_1v80" kind negative key setup corner tt_025C_1v80 unit ps scale 1e12 fmt %.0f
             why "the pulse closes the latch before D has passed"
         }
+        dmin {
+            figure "Dmin (hold less the shortest clock-to-Q) at tt_025C_1v80" kind atmost key dmin corner tt_025C_1v80 limit 0 unit ps scale 1e12 fmt %.0f
+            why "the pulse keeps the latch open after the active edge, so D must hold past it longer than Q takes to change: a flop fed straight by another one needs a hold delay of Dmin between them (the block's hold buffers)"
+        }
         load {
             figure "largest load on the output" kind load corner tt_025C_1v80
             why "the keeper's feedback reads Q: a slow Q under a heavy load pulls the kept node back after the pulse (the cell's CDL says at which load captures fail); a keeper fed by its own inverter costs two devices and about two sites"
@@ -47,6 +52,14 @@ namespace eval goals {
                 cedar_pdff_2 "Q must reach 90% of the rail within 0.9 periods at ff: captures hold to 155 fF at ff, and dfxtp_2 itself holds 187 fF on the same bench, not its Liberty's figure"
                 cedar_pdff_4 "Q must reach 90% of the rail within 0.9 periods at ff: captures hold to 290 fF at ff, and dfxtp_4 itself holds 362 fF on the same bench, not its Liberty's figure"
             }
+        }
+        margin_tt {
+            figure "write margin at tt_025C_1v80" kind margin corner tt_025C_1v80 limit 0.0
+            why "the generator's pulse does not write the latch at the typical corner: it falls short of the rail (a runt) or the clock ends it"
+        }
+        margin_ff {
+            figure "write margin at ff_n40C_1v95" kind margin corner ff_n40C_1v95 limit 0.0
+            why "the generator's pulse does not write the latch at the fast corner: it falls short of the rail (a runt) or the clock ends it"
         }
         margin_ss100 {
             figure "write margin at ss_100C_1v60" kind margin corner ss_100C_1v60 limit 0.30
@@ -67,6 +80,8 @@ proc goals::slurp {file} {
     variable root
     set f [file join $root $file]
     if {![file exists $f]} { error "no measurement $file (made by make)" }
+    # read by the checks (tests/run.tcl): a measurement this run did not make fails
+    if {[info commands ::built] ne ""} { ::built $f }
     set h [open $f]; set t [read $h]; close $h
     return $t
 }
@@ -140,6 +155,12 @@ proc goals::judge {cell id m} {
             set measured "[format $fmt [expr {$value*$scale}]] $unit"
             set met [expr {$value < 0}]
         }
+        atmost {
+            set value [dict get $m cell $key]; set b [dict get $m ref $key]
+            set goal "<= [format $fmt [expr {$limit*$scale}]] $unit (a flop feeds another with no delay between, as $ref does)"
+            set measured "[format $fmt [expr {$value*$scale}]] $unit ($ref: [format $fmt [expr {$b*$scale}]] $unit)"
+            set met [expr {$value <= $limit}]
+        }
         load {
             set value [dict get $m maxcap]; set kitcap [dict get $m kitcap]
             set goal [format ">= %.0f fF (%s's max_capacitance, kit Liberty %s)" [expr {$kitcap*1e3}] $ref $corner]
@@ -149,8 +170,10 @@ proc goals::judge {cell id m} {
         margin {
             set value [dict get $m margin]
             set goal [format ">= %+.0f%% (pulse width / minimum write width - 1)" [expr {$limit*100}]]
-            set measured [format "%+.0f%% (pulse %.0f ps, minimum write width %.0f ps)" [expr {$value*100}] \
-                [expr {[dict get $m pulse_width]*1e12}] [expr {[dict get $m write_min]*1e12}]]
+            # a failed pulse (char/margins.tcl) says why
+            set fails [lmap q {q1 q0} {expr {[dict exists $m pulse_fail $q] && [dict get $m pulse_fail $q] ne "" ? "$q [dict get $m pulse_fail $q]" : [continue]}}]
+            set measured [format "%+.0f%% (pulse %.0f ps%s, minimum write width %.0f ps)" [expr {$value*100}] \
+                [expr {[dict get $m pulse_width]*1e12}] [expr {[llength $fails] ? ": [join $fails {, }]" : ""}] [expr {[dict get $m write_min]*1e12}]]
             set met [expr {$value >= $limit}]
         }
         capture {
@@ -180,7 +203,7 @@ proc goals::evaluate {cell} {
         set k [dict get $g corner]
         set m {}
         switch [dict get $g kind] {
-            ratio    { set m [dict create cell [measured $cell $k] ref [measured kit/$ref $k]] }
+            ratio - atmost { set m [dict create cell [measured $cell $k] ref [measured kit/$ref $k]] }
             negative { set m [dict create cell [measured $cell $k]] }
             load     { set m [dict create maxcap [dict get $info maxcap] kitcap [kitmaxcap $ref [dict get $info output] $k]] }
             capture  { set m [dict create capture [lindex [split [slurp build/$cell/capture_$k.rpt] \n] 0]] }

@@ -3,23 +3,39 @@
 # the latch's minimum write width, the keeper's fight, and the charge the kept
 # node holds. Any cell that cells/library.tcl gives a `pulse` is measured.
 #
-#   pulse width   the real generator, clocked by the bench's clock (60 ps,
-#                 the corner's period), writes Q=1 then Q=0: the width of the
-#                 pulse net between its 50% crossings, the narrower of the
-#                 two; no crossing (a collapsed pulse) is width 0.
+#   pulse         the real generator, clocked by the bench's clock (60 ps,
+#                 the corner's period), writes Q=1 then Q=0. For each write,
+#                 in the window from a quarter period before the active edge
+#                 to three quarters after it: the width of the pulse net
+#                 between its 50% crossings, its peak and its complement's
+#                 trough, its end (the falling 50% crossing, from the active
+#                 edge) and its edges (10-90% of its own swing). A pulse
+#                 counts (margins::pulsefail) only when it reaches within
+#                 `pulseband` of the rail (the pulse net's peak and its
+#                 complement's trough) and the generator ends it by `endfrac`
+#                 of the clock's active phase; else it failed: "collapsed" (no
+#                 50% crossing), "runt" or "not ended", and its width is 0 for
+#                 the margin. The pulse width is the narrower counted one.
 #   write width   the same extracted latch driven by an ideal pulse: the
 #                 generator is overridden, not cut out: its clock pin is held
 #                 inactive and ideal voltage sources drive the pulse net and
-#                 its complement (v and vdd - v, the same edges, both 50%
-#                 crossings together) at the nets' named nodes, so the latch
-#                 sees the pulse through the extracted wiring. The edges are
-#                 the real pulse's (10-90%), or the bench's 60 ps where the
-#                 pulse collapsed. A write counts when Q is within 10% of the
-#                 new rail one period after the pulse starts and, once there,
-#                 never left that band. The narrowest such pulse is found by
-#                 bisection to `wres`, for each value written; the minimum
-#                 write width is the wider of the two.
-#   margin        pulse width / minimum write width - 1.
+#                 its complement at the nets' named nodes, so the latch sees
+#                 the pulse through the extracted wiring. Like with like: the
+#                 ideal pulse that writes q has the shape of the real one that
+#                 wrote q: the pulse net rises to the real peak, its
+#                 complement falls to the real trough, each with the real
+#                 edges, both crossing 50% of VDD together at the start and
+#                 the end of the width tried. Where the real pulse falls short
+#                 of the band, the ideal one reaches the band's edge (the
+#                 lowest a counted pulse reaches); where its edges were not
+#                 measured (a collapsed pulse), they are the bench's 60 ps. A
+#                 write counts when Q is within 10% of the new rail one period
+#                 after the pulse starts and, once there, never left that
+#                 band. The narrowest such pulse is found by bisection to
+#                 `wres`, for each value written; the minimum write width is
+#                 the wider of the two.
+#   margin        pulse width / minimum write width - 1 (-100% where a pulse
+#                 failed).
 #   fight         in the pulse-width bench, over the start of each write
 #                 (from the writer's clocked gate net crossing 50% towards on
 #                 to the kept node's 50% crossing), the writer's mean current
@@ -32,12 +48,8 @@
 #                 that flips it, for each stored value. Held: Q never crosses
 #                 50% and is within 10% of its rail one period later. The
 #                 largest charge held, by bisection to a ratio `nres`.
-# usage: tclsh char/margins.tcl measure <cell> <corner> <netlist> <cell.cdl> <out.tcl>
-#        tclsh char/margins.tcl verify  <cell> <corner> <netlist> <cell.cdl> <out.rpt> <margins.tcl>
-# `verify` re-runs each search's final bracket as fresh batch decks (the
-# ideal pulse just below the minimum write width must fail the write, the one
-# at it pass; the charge just above the one held must flip Q, that one hold)
-# and re-measures the pulse widths and fights another way (margins::verify).
+# usage: tclsh char/margins.tcl <cell> <corner> <netlist> <cell.cdl> <out.tcl>
+# char/verify_margins.tcl checks the figures with decks and criteria of its own.
 source [file join [file dirname [info script]] flop.tcl]
 
 namespace eval margins {
@@ -50,7 +62,36 @@ namespace eval margins {
     variable qmax 50e-15
     variable tstep 5p          ;# the searches' trials
     variable pstep 1p          ;# the pulse-width bench: its fight window is tens of ps
+    # A pulse counts when the pulse net peaks within 10% of VDD and its
+    # complement falls within 10% of ground: a runt leaves the tristate only
+    # part-way on, so its 50% width overstates the write it gives.
+    variable pulseband 0.1
+    # ... and when the generator ends it: its falling 50% crossing no later
+    # than the active edge plus 3/4 of the clock's active phase (3P/8: 937 ps
+    # at tt, 1312 at ss, 750 at ff). A pulse the generator does not end lasts
+    # until the clock's inactive edge, half a period after the active one,
+    # plus a gate: its width is the bench's half period, not the cell's. The
+    # generator's own pulse ends about half-way through the phase at ss (a
+    # few gates after the edge, then its width); the bound leaves a quarter
+    # period (312 ps at tt, 437 at ss, 250 at ff: the clock's 75 ps ramp and
+    # several gates) between the latest end that counts and the earliest a
+    # pulse the clock ends can have, so neither kind lies near the line.
+    variable endfrac 0.75
 }
+# The judgement of a pulse, from what the bench measured: VDD v, the pulse
+# net's peak, its complement's trough, its end (the falling 50% crossing
+# after the active edge; {} where none came in the window) and the latest end
+# allowed (endbound). Returns {} for a pulse that counts, else why it failed:
+# collapsed (never reached 50%), runt (short of the band), not ended.
+proc margins::pulsefail {v peak trough end endmax} {
+    if {$peak < $v/2} { return collapsed }
+    if {$peak < [peakmin $v] || $trough > [troughmax $v]} { return runt }
+    if {$end eq "" || $end > $endmax} { return "not ended" }
+    return ""
+}
+proc margins::peakmin {v} { expr {(1 - $margins::pulseband)*$v} }
+proc margins::troughmax {v} { expr {$margins::pulseband*$v} }
+proc margins::endbound {cornername} { expr {$margins::endfrac*[flop::period $cornername]/2} }
 
 # ---- devices: a CDL device's twin in the extracted netlist
 # Devices of a subcircuit: name -> {nets {d g s b} model M w W l L}.
@@ -156,42 +197,85 @@ proc margins::pulsestimulus {info cornername devs} {
     append out ".save all [join [lsort -unique $vecs]]\n"
 }
 # The pulse-width bench (a task): edges 0, 1, 2 capture 0, 1, 0; D changes
-# 3/4 of a period after each edge, far from every pulse. Returns
-# {width W widths {q1 W q0 W} rise T fall T
-#  fight {q1 {writer I keeper I ratio R} q0 {..}}}.
+# 3/4 of a period after each edge, far from every pulse. Each write's pulse
+# is read in its window, a quarter period before its edge to three quarters
+# after. Returns, each a dict q1 .. q0 .. where not said:
+#   widths  the time between the pulse net's 50% crossings (0 where it
+#           never rose through 50%; to the window's end where it did not fall)
+#   peaks   the pulse net's highest voltage, troughs its complement's lowest
+#   ends    the falling 50% crossing, from the active edge ({}: none)
+#   fail    margins::pulsefail's verdict ({}: the pulse counts)
+#   ideal   the shape of the ideal pulse the write search tries: {peak V
+#           trough V rise T fall T pbfall T pbrise T}
+#   fight   {writer I keeper I ratio R}
+#   width   the narrower counted width, 0 where a pulse failed
+#   endmax  the latest end that counts (endbound)
 proc margins::pulsebench {cell netlist cornername devs} {
     lassign [benchvars $cell $cornername] info pnet v h P t0
+    set pbnet [lindex [dict get $info pulse] 1]
+    set endmax [endbound $cornername]
     set c [spice::head $cornername $netlist]
     append c [spice::inst dut $netlist $cell [flop::conn $info]] "\nCload q 0 $flop::load\n"
     append c [pulsestimulus $info $cornername $devs]
     set p [spice::session $c]
     try {
         set cmd "tran $margins::pstep [format %.5e [expr {$t0 + 3*$P}]]\n"
-        set pn [node $pnet]
+        set pn [node $pnet]; set pbn [node $pbnet]
         foreach k {1 2} q {1 0} {
             set e [expr {$t0 + $k*$P}]
-            set td [format %.5e [expr {$e - $P/4}]]
+            set td [format %.5e [expr {$e - $P/4}]]; set tw [format %.5e [expr {$e + 3*$P/4}]]
             set wg [node [dict get $devs $q writer gate]]
             set wdir [expr {[dict get $devs $q writer kind] eq "n" ? "RISE" : "FALL"}]
             append cmd "meas tran pr$k WHEN v($pn)=$h RISE=1 TD=$td\n"
             append cmd "meas tran pf$k WHEN v($pn)=$h FALL=1 TD=$td\n"
-            append cmd [format "meas tran tr%d TRIG v(%s) VAL=%g RISE=1 TD=%s TARG v(%s) VAL=%g RISE=1 TD=%s\n" $k $pn [expr {0.1*$v}] $td $pn [expr {0.9*$v}] $td]
-            append cmd [format "meas tran tf%d TRIG v(%s) VAL=%g FALL=1 TD=%s TARG v(%s) VAL=%g FALL=1 TD=%s\n" $k $pn [expr {0.9*$v}] $td $pn [expr {0.1*$v}] $td]
+            append cmd "meas tran pk$k MAX v($pn) FROM=$td TO=$tw\n"
+            append cmd "meas tran tb$k MIN v($pbn) FROM=$td TO=$tw\n"
             append cmd "meas tran sw$k WHEN v($wg)=$h $wdir=1 TD=$td\n"
-            append cmd [format "meas tran q%d FIND v(q) AT=%.5e\n" $k [expr {$e + 0.7*$P}]]
         }
         set r [spice::ask $p $cmd]
-        set out [dict create widths {} fight {}]
-        set rise {}; set fall {}
+        set out [dict create widths {} peaks {} troughs {} ends {} fail {} ideal {} fight {} endmax $endmax]
+        set counted {}
         foreach k {1 2} q {1 0} {
             set e [expr {$t0 + $k*$P}]
-            set w 0
-            if {[dict exists $r pr$k] && [dict exists $r pf$k]} {
-                lassign [list [dict get $r pr$k] [dict get $r pf$k]] a b
-                if {$a < $e + $P/2 && $b > $a} { set w [expr {$b - $a}] }
+            set td [expr {$e - $P/4}]; set tw [expr {$e + 3*$P/4}]
+            foreach x {pk tb} { if {![dict exists $r $x$k]} { error "$cell $cornername: the pulse nets of the write of Q=$q were not measured" } }
+            set pk [dict get $r pk$k]; set tb [dict get $r tb$k]
+            # the rise within the active phase, the fall after it within the window
+            set w 0; set end {}
+            if {[dict exists $r pr$k] && [dict get $r pr$k] < $e + $P/2} {
+                set a [dict get $r pr$k]
+                if {[dict exists $r pf$k] && [dict get $r pf$k] > $a && [dict get $r pf$k] <= $tw} {
+                    set w [expr {[dict get $r pf$k] - $a}]
+                    set end [expr {[dict get $r pf$k] - $e}]
+                } else {
+                    set w [expr {$tw - $a}]
+                }
             }
+            set fail [pulsefail $v $pk $tb $end $endmax]
             dict set out widths q$q $w
-            foreach x {tr tf} { if {[dict exists $r $x$k]} { lappend [expr {$x eq "tr" ? "rise" : "fall"}] [dict get $r $x$k] } }
+            dict set out peaks q$q $pk
+            dict set out troughs q$q $tb
+            dict set out ends q$q $end
+            dict set out fail q$q $fail
+            lappend counted [expr {$fail eq "" ? $w : 0}]
+            # the ideal pulse: the real one's height, at least the band's
+            # edge, and its edges, 10-90% of each net's own swing
+            set ideal [dict create peak [expr {max($pk, [peakmin $v])}] trough [expr {min($tb, [troughmax $v])}]]
+            set edges {rise {} fall {} pbfall {} pbrise {}}
+            if {$w > 0} {
+                set lo [expr {0.1*$pk}]; set hi [expr {0.9*$pk}]
+                set bhi [expr {$v - 0.1*($v - $tb)}]; set blo [expr {$v - 0.9*($v - $tb)}]
+                set m ""
+                foreach {x net a da b db} [list rise $pn $lo RISE $hi RISE  fall $pn $hi FALL $lo FALL \
+                                                pbfall $pbn $bhi FALL $blo FALL  pbrise $pbn $blo RISE $bhi RISE] {
+                    append m [format "meas tran e%s TRIG v(%s) VAL=%g %s=1 TD=%.5e TARG v(%s) VAL=%g %s=1 TD=%.5e\n" \
+                        $x $net $a $da $td $net $b $db $td]
+                }
+                set got [spice::ask $p $m]
+                foreach x [dict keys $edges] { if {[dict exists $got e$x]} { dict set edges $x [dict get $got e$x] } }
+            }
+            dict for {x t} $edges { dict set ideal $x [expr {$t eq "" ? $flop::slew : $t}] }
+            dict set out ideal q$q $ideal
             # the start of the write: from the writer's turning on to the
             # kept node's 50% crossing; the mean currents over it
             set x [node [dict get $info kept]]
@@ -206,10 +290,7 @@ proc margins::pulsebench {cell netlist cornername devs} {
             if {![dict exists $i iw] || ![dict exists $i ik]} { error "$cell $cornername: no device currents at the write of Q=$q" }
             dict set out fight q$q [fightratio [dict get $devs $q] [dict get $i iw] [dict get $i ik]]
         }
-        dict set out width [tcl::mathfunc::min {*}[dict values [dict get $out widths]]]
-        # the ideal pulse's edges: the real pulse's slower ones
-        dict set out rise [expr {[llength $rise] ? [tcl::mathfunc::max {*}$rise] : $flop::slew}]
-        dict set out fall [expr {[llength $fall] ? [tcl::mathfunc::max {*}$fall] : $flop::slew}]
+        dict set out width [tcl::mathfunc::min {*}$counted]
         return $out
     } finally {
         spice::endsession $p
@@ -229,16 +310,20 @@ proc margins::fightratio {d iw ik} {
     dict create writer $iw keeper $hold ratio [expr {$hold > 0 ? $iw/$hold : ""}]
 }
 
-# An ideal pulse's points, {t v ...}: 50% crossings at ts and ts + w, edges
-# r and f (10-90%); a pulse too narrow for its edges peaks where they meet.
-proc margins::pulsepoints {v ts w r f} {
-    set r [expr {$r/0.8}]; set f [expr {$f/0.8}]
-    set a [expr {$ts - $r/2}]
-    set peak [expr {0.5 + $w/($r + $f)}]
-    if {$peak >= 1} {
-        return [list $a 0 [expr {$ts + $r/2}] $v [expr {$ts + $w - $f/2}] $v [expr {$ts + $w + $f/2}] 0]
+# An ideal pulse's points, {t v ...}: from `base` to `top` and back, crossing
+# h (50% of VDD) at ts and at ts + w, its edges lead and trail (10-90% of
+# its swing); a pulse too narrow to reach `top` peaks where its edges meet.
+proc margins::pulsepoints {base top h ts w lead trail} {
+    set r [expr {$lead/0.8}]; set f [expr {$trail/0.8}]
+    # the share of the swing below h
+    set s [expr {($h - $base)/double($top - $base)}]
+    set a [expr {$ts - $s*$r}]
+    set c [expr {$ts + $w - (1 - $s)*$f}]
+    if {$c >= $a + $r} {
+        return [list $a $base [expr {$a + $r}] $top $c $top [expr {$c + $f}] $base]
     }
-    return [list $a 0 [expr {$ts + $w*$r/($r + $f)}] [expr {$peak*$v}] [expr {$ts + $w + $f/2}] 0]
+    set t [expr {($r*$f + $a*$f + $c*$r)/($r + $f)}]
+    return [list $a $base $t [expr {$base + ($top - $base)*($t - $a)/$r}] [expr {$c + $f}] $base]
 }
 
 # The write trial's circuit: the cell with its clock held inactive, D, and
@@ -255,18 +340,38 @@ proc margins::writecircuit {cell netlist cornername {src {}}} {
     foreach {s n} [list d d pulse [node $pnet] pulseb [node $pbnet]] { append c [spice::pwl $s $n [dict get $src $s]] \n }
     return $c
 }
-# A write trial's sources and times: a pulse of wmax writes the old value
-# (not q), D turns to q, then the pulse of width w. Returns {sources ts tend}:
-# sources a dict src -> points.
-proc margins::writetrial {cornername q w r f} {
+# The times of a write trial with pulses of shape `ideal` (pulsebench):
+# {old data start}, the 50% rise of the pulse of wmax that writes the old
+# value, D's turn and the 50% rise of the trial pulse. Each gap is clear of
+# the nets' edges, however slow: the old pulse starts rising at 0.2 ns, D
+# turns 0.2 ns after it ended, the trial starts rising 0.3 ns after that.
+proc margins::trialtimes {cornername ideal} {
+    set v [dict get [corner $cornername] vdd]
+    set h [expr {$v/2}]
+    # how long the nets' edges take before a pulse's 50% rise and after its 50% fall
+    set sp [expr {$h/[dict get $ideal peak]}]; set sb [expr {($v - $h)/($v - [dict get $ideal trough])}]
+    set lead [expr {max($sp*[dict get $ideal rise], $sb*[dict get $ideal pbfall])/0.8}]
+    set trail [expr {max((1 - $sp)*[dict get $ideal fall], (1 - $sb)*[dict get $ideal pbrise])/0.8}]
+    set old [expr {0.2e-9 + $lead}]
+    set data [expr {$old + $margins::wmax + $trail + 0.2e-9}]
+    dict create old $old data $data start [expr {$data + 0.3e-9 + $lead}]
+}
+# A write trial's sources and times: the pulse of wmax writes the old value
+# (not q), D turns to q, then the pulse of width w, each of shape `ideal`, at
+# the times of trialtimes. Returns {sources ts tend}: sources a dict src ->
+# points; Q is judged at tend, a period after the trial pulse's 50% rise.
+proc margins::writetrial {cornername q w ideal} {
     set v [dict get [corner $cornername] vdd]
     set P [flop::period $cornername]
-    # the old value written by the widest pulse a search tries
-    set tp 0.2e-9; set wp $margins::wmax
-    set td [expr {$tp + $wp + 0.4e-9}]; set ts [expr {$td + 0.5e-9}]
-    set pts [list 0 0 {*}[pulsepoints $v $tp $wp $r $f] {*}[pulsepoints $v $ts $w $r $f]]
-    set bar {}
-    foreach {t x} $pts { lappend bar $t [expr {$v - $x}] }
+    set h [expr {$v/2}]
+    set times [trialtimes $cornername $ideal]
+    set tp [dict get $times old]; set wp $margins::wmax
+    set td [dict get $times data]; set ts [dict get $times start]
+    set pts [list 0 0]; set bar [list 0 $v]
+    foreach t [list $tp $ts] x [list $wp $w] {
+        lappend pts {*}[pulsepoints 0 [dict get $ideal peak] $h $t $x [dict get $ideal rise] [dict get $ideal fall]]
+        lappend bar {*}[pulsepoints $v [dict get $ideal trough] $h $t $x [dict get $ideal pbfall] [dict get $ideal pbrise]]
+    }
     set src [dict create d [flop::datapoints $v [expr {!$q}] [list $td $q] [flop::ramp]] pulse $pts pulseb $bar]
     list $src $ts [expr {$ts + $P}]
 }
@@ -286,19 +391,19 @@ proc margins::writeok {cell cornername q r} {
     expr {[dict exists $r qend] && [inband [dict get $r qend] $q $v] && ![dict exists $r qleft]}
 }
 
-# Narrowest ideal pulse that writes q (a task). Returns {lo hi}: hi writes,
-# lo does not, hi - lo <= wres.
-proc margins::writesearch {cell netlist cornername q r f} {
+# Narrowest ideal pulse of shape `ideal` that writes q (a task). Returns
+# {lo hi}: hi writes, lo does not, hi - lo <= wres.
+proc margins::writesearch {cell netlist cornername q ideal} {
     set p [spice::session [writecircuit $cell $netlist $cornername]]
     try {
-        set try [list apply {{p cell cornername q r f w} {
-            lassign [margins::writetrial $cornername $q $w $r $f] src ts tend
+        set try [list apply {{p cell cornername q ideal w} {
+            lassign [margins::writetrial $cornername $q $w $ideal] src ts tend
             set cmd ""
             dict for {s pts} $src { append cmd [spice::alterpwl $s $pts] }
             append cmd "tran $margins::tstep [format %.5e [expr {$tend + 0.1e-9}]]\n"
             append cmd [margins::writemeas $cornername $q $ts $tend] "destroy all"
             margins::writeok $cell $cornername $q [spice::ask $p $cmd]
-        }} $p $cell $cornername $q $r $f]
+        }} $p $cell $cornername $q $ideal]
         set hi 200e-12
         while {![{*}$try $hi]} {
             if {$hi >= $margins::wmax} { error "$cell $cornername: an ideal pulse of [format %.0f [expr {$hi*1e12}]] ps does not write Q=$q" }
@@ -377,139 +482,54 @@ proc margins::noisesearch {cell netlist cornername q} {
     }
 }
 
-# Every margin of a cell at a corner: a dict (seconds, amperes, coulombs).
-# The pulse-width bench first (the write searches take its edges), then the
-# four searches as tasks side by side.
+# Every margin of a cell at a corner: a dict (seconds, amperes, coulombs,
+# volts). The pulse-width bench first (the write searches take the shapes of
+# its pulses), then the four searches as tasks side by side.
 proc margins::measure {cell cornername netlist cdl} {
     set info [cellinfo $cell]
     if {![dict exists $info pulse]} { error "$cell has no pulse (cells/library.tcl)" }
     set devs [fightdevs $cell $cdl $netlist]
     lassign [spice::parallel [list [list {} [list margins::pulsebench $cell $netlist $cornername $devs]]]] pw
-    set r [dict get $pw rise]; set f [dict get $pw fall]
     set res [spice::parallel [list \
-        [list {} [list margins::writesearch $cell $netlist $cornername 1 $r $f]] \
-        [list {} [list margins::writesearch $cell $netlist $cornername 0 $r $f]] \
+        [list {} [list margins::writesearch $cell $netlist $cornername 1 [dict get $pw ideal q1]]] \
+        [list {} [list margins::writesearch $cell $netlist $cornername 0 [dict get $pw ideal q0]]] \
         [list {} [list margins::noisesearch $cell $netlist $cornername 1]] \
         [list {} [list margins::noisesearch $cell $netlist $cornername 0]]]]
     lassign $res w1 w0 n1 n0
-    set out [dict create cell $cell corner $cornername pulse_width [dict get $pw width] \
-        pulse_widths [dict get $pw widths] pulse_rise $r pulse_fall $f fight [dict get $pw fight] \
-        write [dict create q1 $w1 q0 $w0] noise [dict create q1 $n1 q0 $n0]]
+    set out [dict create cell $cell corner $cornername pulse_width [dict get $pw width]]
+    foreach k {widths peaks troughs ends fail endmax} { dict set out pulse_$k [dict get $pw $k] }
+    dict set out ideal [dict get $pw ideal]
+    foreach q {q1 q0} { dict set out write_trial $q [trialtimes $cornername [dict get $pw ideal $q]] }
+    dict set out fight [dict get $pw fight]
+    dict set out write [dict create q1 $w1 q0 $w0]
+    dict set out noise [dict create q1 $n1 q0 $n0]
     set wmin [expr {max([lindex $w1 1], [lindex $w0 1])}]
     dict set out write_min $wmin
     dict set out margin [expr {[dict get $pw width] / $wmin - 1}]
     dict set out noise_held [expr {min([lindex $n1 0], [lindex $n0 0])}]
-    foreach k {wres nwidth nramp nres qmax pstep tstep} { dict set out $k [set margins::$k] }
+    foreach k {wres wmax nwidth nramp nres qmax pstep tstep pulseband endfrac} { dict set out $k [set margins::$k] }
     return $out
 }
-
-# The figures again, as fresh batch decks, none of them a session:
-#   limits: for each written value, the ideal pulse at the search bracket's
-#           lo (must fail) and hi (must write); for each stored value, the
-#           charge at the bracket's hi (must flip) and lo (must hold);
-#   pulse:  each write's pulse width, measured another way (the time the
-#           pulse net spends above 50%, an integral), beside the reported one;
-#   fight:  each write's ratio from the charges (integrals) over the window
-#           found in the deck itself, beside the reported one.
-# Returns report lines:
-#   write|noise q=<q> <value> expect pass|fail got pass|fail
-#   pulse|fight q=<q>|either reported <x> remeasured <y>
-proc margins::verify {cell cornername netlist cdl m} {
-    set decks {}; set what {}
-    set r [dict get $m pulse_rise]; set f [dict get $m pulse_fall]
-    foreach q {1 0} {
-        lassign [dict get $m write q$q] lo hi
-        foreach w [list $lo $hi] expect {fail pass} {
-            lassign [writetrial $cornername $q $w $r $f] src ts tend
-            set c [writecircuit $cell $netlist $cornername $src]
-            lappend decks "$c.control\nrun\n[writemeas $cornername $q $ts $tend].endc\n.tran $margins::tstep [format %.5e [expr {$tend + 0.1e-9}]]\n.end\n"
-            lappend what [list write $q $w $expect]
-        }
-        lassign [dict get $m noise q$q] lo hi
-        if {$hi eq ""} continue
-        foreach qc [list $hi $lo] expect {fail pass} {
-            lassign [noisetrial $cornername $qc] pts ti tend
-            set c [noisecircuit $cell $netlist $cornername $q $pts]
-            lappend decks "$c.control\nrun\n[noisemeas $cornername $q $ti $tend].endc\n.tran $margins::tstep [format %.5e [expr {$tend + 0.1e-9}]]\n.end\n"
-            lappend what [list noise $q $qc $expect]
-        }
-    }
-    set devs [fightdevs $cell $cdl $netlist]
-    lappend decks [remeasuredeck $cell $netlist $cornername $devs]
-    lappend what remeasure
-    set lines {}
-    foreach res [spice::runall $decks] w $what {
-        if {$w eq "remeasure"} {
-            set widths {}
-            foreach k {1 2} q {1 0} {
-                set width [expr {[dict exists $res w$k] ? [dict get $res w$k] : 0}]
-                lappend widths $width
-                lappend lines [format "pulse q=%d reported %.1f ps remeasured %.1f ps" $q [expr {[dict get $m pulse_widths q$q]*1e12}] [expr {$width*1e12}]]
-                set again [expr {[dict exists $res qw$k] && [dict exists $res qk$k] ? [dict get [fightratio [dict get $devs $q] [dict get $res qw$k] [dict get $res qk$k]] ratio] : "-"}]
-                set word [expr {$again eq "" ? "helps" : "-"}]
-                if {[string is double -strict $again]} { set word [format %.3f $again] }
-                lappend lines "fight q=$q reported [fightword [dict get $m fight q$q]] remeasured $word"
-            }
-            # the width the margin uses: the narrower
-            lappend lines [format "pulse q=either reported %.1f ps remeasured %.1f ps" [expr {[dict get $m pulse_width]*1e12}] [expr {[tcl::mathfunc::min {*}$widths]*1e12}]]
-            continue
-        }
-        lassign $w kind q x expect
-        set ok [expr {$kind eq "write" ? [writeok $cell $cornername $q $res] : [noiseok $cell $cornername $q $res]}]
-        set unit [expr {$kind eq "write" ? [format "%.1f ps" [expr {$x*1e12}]] : [format "%.3f fC" [expr {$x*1e15}]]}]
-        lappend lines "$kind q=$q $unit expect $expect got [expr {$ok ? "pass" : "fail"}]"
-    }
-    return $lines
-}
-# a fight as one word: its ratio, "helps" where the keeper helps, "-" unmeasured
-proc margins::fightword {f} {
-    if {[dict get $f ratio] ne ""} { return [format %.3f [dict get $f ratio]] }
-    expr {[dict get $f keeper] ne "" ? "helps" : "-"}
-}
-# The pulse-width bench's stimulus in one batch deck that measures, for
-# writes 1 and 2, the time the pulse net is above 50% (w<k>) and the writer's
-# and keeper's charges (qw<k>, qk<k>) from the writer's gate crossing 50%
-# towards on to the kept node's crossing, both found in the deck.
-proc margins::remeasuredeck {cell netlist cornername devs} {
-    lassign [benchvars $cell $cornername] info pnet v h P t0
-    set body "[pulsestimulus $info $cornername $devs].control\nrun\n"
-    append body "let above = v([node $pnet]) gt $h\n"
-    foreach k {1 2} q {1 0} {
-        set e [expr {$t0 + $k*$P}]
-        set d [dict get $devs $q]
-        append body [format "meas tran w%d INTEG above FROM=%.5e TO=%.5e\n" $k [expr {$e - $P/4}] [expr {$e + 3*$P/4}]]
-        append body [format "meas tran s%d WHEN v(%s)=%g %s=1 TD=%.5e\n" $k [node [dict get $d writer gate]] $h \
-            [expr {[dict get $d writer kind] eq "n" ? "RISE" : "FALL"}] [expr {$e - $P/4}]]
-        append body [format "meas tran x%d WHEN v(%s)=%g CROSS=1 TD=\$&s%d\n" $k [node [dict get $info kept]] $h $k]
-        append body [format "meas tran qw%d INTEG %s FROM=\$&s%d TO=\$&x%d\n" $k [dict get $d writer vec] $k $k]
-        append body [format "meas tran qk%d INTEG %s FROM=\$&s%d TO=\$&x%d\n" $k [dict get $d keeper vec] $k $k]
-    }
-    append body ".endc\n"
-    flop::deck $cell $netlist $cornername $body [expr {$t0 + 3*$P}] $margins::pstep
-}
+# a pulse's verdict in words: "counts" or why it failed
+proc margins::verdict {fail} { expr {$fail eq "" ? "counts" : $fail} }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    lassign $::argv mode cell cornername netlist cdl out m
-    if {!($mode eq "measure" && [llength $::argv] == 6 || $mode eq "verify" && [llength $::argv] == 7)} {
-        puts stderr "usage: margins.tcl measure cell corner netlist cell.cdl out.tcl\n       margins.tcl verify cell corner netlist cell.cdl out.rpt margins.tcl"
+    lassign $::argv cell cornername netlist cdl out
+    if {[llength $::argv] != 5} {
+        puts stderr "usage: margins.tcl cell corner netlist cell.cdl out.tcl"
         exit 2
     }
     if {[catch {cellinfo $cell} info]} { puts stderr "margins: $info"; exit 2 }
     if {[catch {corner $cornername} err]} { puts stderr "margins: $err"; exit 2 }
-    foreach f [list $netlist $cdl {*}$m] { if {![file exists $f]} { puts stderr "margins: no file $f"; exit 2 } }
+    foreach f [list $netlist $cdl] { if {![file exists $f]} { puts stderr "margins: no file $f"; exit 2 } }
     set t [clock milliseconds]
-    if {$mode eq "measure"} {
-        if {[catch {margins::measure $cell $cornername $netlist $cdl} m]} { puts stderr "margins: $cell $cornername: $m"; exit 1 }
-        dict set m seconds [expr {([clock milliseconds] - $t)/1000.0}]
-        spice::save $out $m
-        puts [format "margins: %s %s pulse %.0f ps, write %.0f ps, margin %+.0f%%, noise held %.2f fC (%.0f s)" $cell $cornername \
-            [expr {[dict get $m pulse_width]*1e12}] [expr {[dict get $m write_min]*1e12}] [expr {[dict get $m margin]*100}] \
-            [expr {[dict get $m noise_held]*1e15}] [dict get $m seconds]]
-    } else {
-        set h [open $m]; set r [read $h]; close $h
-        if {[dict get $r cell] ne $cell || [dict get $r corner] ne $cornername} { puts stderr "margins: $m is for [dict get $r cell] at [dict get $r corner]"; exit 2 }
-        if {[catch {margins::verify $cell $cornername $netlist $cdl $r} lines]} { puts stderr "margins: $cell $cornername: $lines"; exit 1 }
-        spice::save $out "verify: $cell $cornername\n[join $lines \n]"
-        puts "margins: $cell $cornername verified: [llength $lines] lines"
-    }
+    if {[catch {margins::measure $cell $cornername $netlist $cdl} m]} { puts stderr "margins: $cell $cornername: $m"; exit 1 }
+    dict set m seconds [expr {([clock milliseconds] - $t)/1000.0}]
+    spice::save $out $m
+    set v [dict get [corner $cornername] vdd]
+    set pulses [lmap q {q1 q0} {format "%s %s (peak %.0f%%, end %s)" $q [margins::verdict [dict get $m pulse_fail $q]] \
+        [expr {100*[dict get $m pulse_peaks $q]/$v}] [expr {[dict get $m pulse_ends $q] eq "" ? "-" : [format "%.0f ps" [expr {[dict get $m pulse_ends $q]*1e12}]]}]}]
+    puts [format "margins: %s %s pulse %.0f ps (%s), write %.0f ps, margin %+.0f%%, noise held %.2f fC (%.0f s)" $cell $cornername \
+        [expr {[dict get $m pulse_width]*1e12}] [join $pulses {; }] [expr {[dict get $m write_min]*1e12}] [expr {[dict get $m margin]*100}] \
+        [expr {[dict get $m noise_held]*1e15}] [dict get $m seconds]]
 }

@@ -66,18 +66,22 @@ if {[dict exists $info pulse]} {
     if {[catch {goals::margins $cell [lindex $::corners 0]} m]} { puts stderr "report: $m"; exit 2 }
     append md "\n## Margins\n\n"
     append md "After extraction. Pulse: the width of $pnet at the latch between its 50% crossings\n"
-    append md "(the real generator, the bench's clock; 0: the pulse collapsed). Minimum write\n"
-    append md "width: the narrowest ideal pulse that writes both values, by bisection; the\n"
-    append md "generator is overridden (its clock held inactive, ideal sources on $pnet and\n"
-    append md "$pbnet with the real pulse's edges); a write counts when Q is within 10% of\n"
-    append md "the new rail a period later and never left that band. Margin: pulse / minimum\n"
-    append md "write width - 1. Fight: the writer's mean current over the keeper's, from the\n"
-    append md "writer turning on to $kept crossing 50% (\"helps\": the keeper, fed from the\n"
-    append md "pulse nets, carries the write's way). Noise: the largest charge a\n"
-    append md "[format %.0f [expr {[dict get $m nwidth]*1e12}]] ps current pulse into $kept holds with the latch closed, the lesser\n"
-    append md "of Q=0 and Q=1 (Q never crosses 50%).\n\n"
-    append md "| corner | pulse (ps) | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |\n"
-    append md "|---|---:|---:|---:|---:|---:|---:|\n"
+    append md "(the real generator, the bench's clock), the narrower of the writes of Q=1 and\n"
+    append md "Q=0. A pulse counts only when $pnet peaks within [format %.0f [expr {[dict get $m pulseband]*100}]]% of VDD, $pbnet falls within\n"
+    append md "[format %.0f [expr {[dict get $m pulseband]*100}]]% of ground and the generator ends it by [format %.2f [dict get $m endfrac]] of the clock's active\n"
+    append md "phase after the edge; else it failed (collapsed, a runt, or not ended: the clock\n"
+    append md "ended it), width 0, margin -100%. Minimum write width: the narrowest ideal pulse\n"
+    append md "that writes both values, by bisection; the generator is overridden (its clock\n"
+    append md "held inactive, ideal sources on $pnet and $pbnet with the real pulse's height,\n"
+    append md "trough and edges); a write counts when Q is within 10% of the new rail a period\n"
+    append md "later and never left that band. Margin: pulse / minimum write width - 1. Fight:\n"
+    append md "the writer's mean current over the keeper's, from the writer turning on to $kept\n"
+    append md "crossing 50% (\"helps\": the keeper, fed from the pulse nets, carries the write's\n"
+    append md "way). Noise: the largest charge a [format %.0f [expr {[dict get $m nwidth]*1e12}]] ps current pulse into $kept holds with the\n"
+    append md "latch closed, the lesser of Q=0 and Q=1 (Q never crosses 50%). Each figure is\n"
+    append md "checked by char/verify_margins.tcl with decks and criteria of its own.\n\n"
+    append md "| corner | pulse (ps) | pulse, Q=1 / Q=0 | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |\n"
+    append md "|---|---:|---|---:|---:|---:|---:|---:|\n"
     foreach k [concat [cornernames $::corners] [cornernames $::probe_corners]] {
         if {[catch {goals::margins $cell $k} m]} { puts stderr "report: $m"; exit 2 }
         set fights {}
@@ -90,8 +94,9 @@ if {[dict exists $info pulse]} {
                 lappend fights [expr {[dict get $f keeper] ne "" ? "helps" : "-"}]
             }
         }
-        append md [format "| %s | %.0f | %.0f | %+.0f%% | %s | %s | %.2f |\n" $k [expr {[dict get $m pulse_width]*1e12}] \
-            [expr {[dict get $m write_min]*1e12}] [expr {[dict get $m margin]*100}] {*}$fights [expr {[dict get $m noise_held]*1e15}]]
+        set verdicts [join [lmap q {q1 q0} {expr {[dict get $m pulse_fail $q] eq "" ? "counts" : [dict get $m pulse_fail $q]}}] " / "]
+        append md [format "| %s | %.0f | %s | %.0f | %+.0f%% | %s | %s | %.2f |\n" $k [expr {[dict get $m pulse_width]*1e12}] \
+            $verdicts [expr {[dict get $m write_min]*1e12}] [expr {[dict get $m margin]*100}] {*}$fights [expr {[dict get $m noise_held]*1e15}]]
     }
 }
 

@@ -3,17 +3,22 @@
 # at an input transition and a load between the table's indexes (the
 # geometric means of the second and third of each), one flop driven by the
 # comparison bench's deck (not char/nldm.tcl's), against the table's bilinear
-# interpolation there, as a timer reads it. Prints
-# "resim: <cell> <corner> ok|MISMATCH ..." and exits 1 when Q's rise or fall
-# differs by more than 10%.
+# interpolation there, as a timer reads it. Prints one line,
+#   resim: <cell> <corner> ok|MISMATCH <arcs> (limit 10%): <arc> at <slew> ns, <load> pF: table <ns>, simulated <ns> (<+-%>); ...
+# naming each arc (CLK->Q rise, CLK->Q fall) and, after MISMATCH, those that
+# differ by more than the limit; exits 1 then. A bench that cannot run (a
+# file missing, a table unreadable, ngspice failing) prints nothing on
+# stdout and exits 2.
 # usage: tclsh char/resim.tcl <cell> <corner> <netlist> <cell.lib>
 source [file join [file dirname [info script]] flop.tcl]
 lassign $argv cell cornername netlist lib
 if {[llength $argv] != 4} { puts stderr "usage: resim.tcl cell corner netlist lib"; exit 2 }
-foreach f [list $netlist $lib] { if {![file exists $f]} { puts "resim: $cell $cornername MISMATCH: no file $f"; exit 1 } }
+foreach f [list $netlist $lib] { if {![file exists $f]} { puts stderr "resim: $cell $cornername: no file $f"; exit 2 } }
 set f [open $lib]; set txt [read $f]; close $f
 set info [cellinfo $cell]
 set out [dict get $info output]
+# the largest difference from the table, as a fraction of it
+set limit 0.10
 
 # a table group of the output pin's clock arc: {index_1 index_2 rows}
 proc table {txt group} {
@@ -46,7 +51,7 @@ if {[catch {
     lassign $rise i1 i2
     set slew [expr {sqrt([lindex $i1 1] * [lindex $i1 2])}]
     set load [expr {sqrt([lindex $i2 1] * [lindex $i2 2])}]
-} err]} { puts "resim: $cell $cornername MISMATCH: $lib: $err"; exit 1 }
+} err]} { puts stderr "resim: $cell $cornername: $lib: $err"; exit 2 }
 
 # the bench: edge 1 captures 1 (Q rises), edge 2 captures 0 (Q falls)
 set flop::load [expr {$load*1e-12}]
@@ -62,17 +67,19 @@ foreach k {1 2} dir {RISE FALL} {
 }
 append body ".endc\n"
 if {[catch {spice::run [flop::deck $cell $netlist $cornername $body [expr {$flop::t0 + 3*$P}]]} res]} {
-    puts "resim: $cell $cornername MISMATCH: $res"; exit 1
+    puts stderr "resim: $cell $cornername: $res"; exit 2
 }
 set bad {}
-set msg ""
+set msg {}
 foreach dir {rise fall} k {1 2} {
-    if {![dict exists $res t$k]} { lappend bad $dir; append msg " cell_$dir: Q never moved"; continue }
+    set arc "[dict get $info clock]->$out $dir"
+    if {![dict exists $res t$k]} { lappend bad $arc; lappend msg "$arc: Q never moved"; continue }
     set sim [expr {[dict get $res t$k]*1e9}]
     set table [interp [set $dir] $slew $load]
-    set d [expr {abs($sim - $table) / $table}]
-    append msg [format " cell_%s at %.3f ns, %.4f pF: table %.4f ns, simulated %.4f ns (%.1f%%)" $dir $slew $load $table $sim [expr {100*$d}]]
-    if {$d > 0.10} { lappend bad $dir }
+    set d [expr {($sim - $table) / $table}]
+    lappend msg [format "%s at %.4f ns, %.4f pF: table %.6f ns, simulated %.6f ns (%+.2f%%)" $arc $slew $load $table $sim [expr {100*$d}]]
+    if {abs($d) > $limit} { lappend bad $arc }
 }
-puts "resim: $cell $cornername [expr {[llength $bad] ? "MISMATCH" : "ok"}]:$msg"
+set lim [format "(limit %g%%)" [expr {100*$limit}]]
+puts "resim: $cell $cornername [expr {[llength $bad] ? "MISMATCH [join $bad {, }]" : "ok"}] $lim: [join $msg {; }]"
 exit [expr {[llength $bad] > 0}]

@@ -6,7 +6,7 @@
 #                DRC, netgen LVS and OpenSTA at tt and ss (build/block/signoff/)
 #                and the same checks on planted faults (build/block/damage/)
 #   make sweep   the utilisation sweep with cedar flops and with dfxtp_1:
-#                build/block/sweep.rpt and docs/block.md (with the sign-off
+#                build/block/sweep.rpt and build/block/block.md (with the sign-off
 #                of `make block` and `make block-kit` where they were run)
 #   make block-kit  the dfxtp_1 block at BLOCK_UTIL through both DRC decks
 # ORFS works in build/block/orfs (WORK_HOME); one folder per run, named
@@ -26,18 +26,20 @@ BLOCK_TLEF    = $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 CEDAR_GDS    := $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 CEDAR_CDL    := $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
 BLOCK_SRC    := tests/cases/block/datapath.v flow/block/config.mk flow/block/constraint.sdc \
-                $(foreach c,$(CELLS),cells/$(c)/$(c).lef $(foreach k,$(BLOCK_CORNERS),cells/$(c)/$(c)__$(k).lib)) \
+                $(foreach c,$(CELLS),cells/$(c)/$(c).lef $(foreach k,$(BLOCK_CORNERS),$(B)/$(c)/$(c)__$(k).lib)) \
                 $(CEDAR_GDS)
-# ORFS is a make of its own: none of this make's flags or variables reach it
+# ORFS is a make of its own: none of this make's flags or variables reach it.
+# (`make`, not $(MAKE): a dry run, make -n, must not start the flow.)
 ORFS          = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES TMPDIR=/tmp \
-                $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK_CFG) NUM_CORES=$(BLOCK_NPROC)
+                make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(BLOCK_CFG) NUM_CORES=$(BLOCK_NPROC)
 
 BS := $(BB)/signoff
 BD := $(BB)/damage
 BLOCK_SIGNOFF := $(BS)/route_drc.rpt $(BS)/drc.rpt $(BS)/klayout.rpt $(BS)/lvs.rpt \
                  $(foreach k,$(BLOCK_CORNERS),$(BS)/sta_$(k).rpt)
 BLOCK_DAMAGE  := $(BD)/overlap/route_drc.rpt $(BD)/overlap/drc.rpt $(BD)/overlap/klayout.rpt \
-                 $(BD)/netswap/lvs.rpt $(BD)/unconstrained/sta_tt_025C_1v80.rpt $(BD)/nocell/$(BLOCK_TOP).pwr.v
+                 $(BD)/netswap/lvs.rpt $(BD)/unconstrained/sta_tt_025C_1v80.rpt \
+                 $(foreach c,nocell cell_under cell_at flops_under flops_at,$(BD)/recount/$(c)/$(BLOCK_TOP).pwr.v)
 TEST_TARGETS  += $(BLOCK_SIGNOFF) $(BLOCK_DAMAGE)
 
 .PHONY: block sweep check-flow
@@ -68,6 +70,8 @@ $(BB)/runs/$(1)_u$(2).$(3): $(BB)/regs_$(1).v $(BLOCK_SRC) | check-env check-flo
 	    > $(BB)/runs/$(1)_u$(2).$(3).log 2>&1; rc=$$$$?; \
 	  echo "orfs: exit $$$$rc seconds $$$$(( $$$$(date +%s) - start ))" | tee -a $(BB)/runs/$(1)_u$(2).$(3).log
 	@touch $$@
+	@# the results the flow wrote take the marker's time: made by this run, not older than it
+	@find $(BB)/orfs/results/sky130hd/$(BLOCK_TOP)/$(1)_u$(2) -type f -exec touch -c -r $$@ {} + 2>/dev/null || true
 endef
 $(foreach f,cedar kit,$(foreach u,$(sort $(SWEEP_UTILS) $(BLOCK_UTIL)),$(eval $(call BLOCK_RUN,$(f),$(u),route))))
 $(eval $(call BLOCK_RUN,cedar,$(BLOCK_UTIL),final))
@@ -116,23 +120,30 @@ $(BS)/lvs.rpt: $(BS)/$(BLOCK_TOP).spice $(BS)/$(BLOCK_TOP).pwr.v $(CEDAR_CDL) fl
 	tclsh flow/block/lvs.tcl $< $(BS)/$(BLOCK_TOP).pwr.v $(BLOCK_TOP) $(BS)/lvs $(CEDAR_CDL) > $@ || true
 	@test -s $@
 
-# sta: $(1) report, $(2) corner, $(3) cedar Liberty files
+# sta: $(1) report, $(2) corner, $(3) cedar Liberty files (this run's, in
+# build/). A run that did not end ("sta: <corner> done") leaves no report.
 define BLOCK_STA
 $(1): $(BB)/runs/$(BLOCK_CI).final $(3) flow/block/sta.tcl cells/library.tcl
 	@mkdir -p $$(@D)
 	BLOCK_CORNER=$(2) BLOCK_LIBS="$(KIT_LIBDIR)/sky130_fd_sc_hd__$(2).lib $(3)" BLOCK_V=$(R)/6_final.v \
 	  BLOCK_SDC=$(R)/6_1_fill.sdc BLOCK_SPEF=$(R)/6_final.spef BLOCK_TOP=$(BLOCK_TOP) BLOCK_CELLS="$(CELLS)" \
-	  sta -no_init -exit flow/block/sta.tcl > $$@ 2>&1 || true
-	@test -s $$@
+	  sta -no_init -exit flow/block/sta.tcl > $$@.tmp 2>&1 || true
+	@grep -q "^sta: $(2) done" $$@.tmp || { tail -5 $$@.tmp; rm -f $$@.tmp; exit 1; }
+	mv $$@.tmp $$@
 endef
-$(foreach k,$(BLOCK_CORNERS),$(eval $(call BLOCK_STA,$(BS)/sta_$(k).rpt,$(k),$(foreach c,$(CELLS),cells/$(c)/$(c)__$(k).lib))))
+$(foreach k,$(BLOCK_CORNERS),$(eval $(call BLOCK_STA,$(BS)/sta_$(k).rpt,$(k),$(foreach c,$(CELLS),$(B)/$(c)/$(c)__$(k).lib))))
 
 # ---- planted faults on copies of the CI run, each must be caught
 # a cedar cell moved onto a kit logic cell: routing DRC, Magic and KLayout
-$(BD)/overlap/$(BLOCK_TOP).def $(BD)/overlap/$(BLOCK_TOP).odb &: $(BB)/runs/$(BLOCK_CI).final tests/cases/block/overlap.tcl
+# (the DEF is written beside the odb and takes its time: not a grouped target,
+# whose dependents a dry run, make -n, does not see out of date)
+$(BD)/overlap/$(BLOCK_TOP).odb: $(BB)/runs/$(BLOCK_CI).final tests/cases/block/overlap.tcl
 	@mkdir -p $(BD)/overlap
+	rm -f $@ $(BD)/overlap/$(BLOCK_TOP).def
 	BLOCK_ODB=$(R)/6_final.odb BLOCK_OUT=$(BD)/overlap openroad -exit -no_init tests/cases/block/overlap.tcl > $(BD)/overlap/overlap.log 2>&1
 	@grep "^overlap:" $(BD)/overlap/overlap.log
+	touch -c -r $@ $(BD)/overlap/$(BLOCK_TOP).def
+$(BD)/overlap/$(BLOCK_TOP).def: $(BD)/overlap/$(BLOCK_TOP).odb ;
 
 $(BD)/overlap/route_drc.rpt: $(BD)/overlap/$(BLOCK_TOP).odb flow/block/route_drc.tcl
 	BLOCK_ODB=$< BLOCK_OUT=$@ openroad -exit -no_init flow/block/route_drc.tcl > $(BD)/overlap/route_drc.log 2>&1 || { tail -3 $(BD)/overlap/route_drc.log; exit 1; }
@@ -147,10 +158,15 @@ $(BD)/netswap/lvs.rpt: $(BS)/$(BLOCK_TOP).spice $(BD)/netswap/$(BLOCK_TOP).pwr.v
 	tclsh flow/block/lvs.tcl $< $(BD)/netswap/$(BLOCK_TOP).pwr.v $(BLOCK_TOP) $(BD)/netswap/lvs $(CEDAR_CDL) > $@ || true
 	@test -s $@
 
-# the routed netlist with the first cedar cell's instances made dfxtp_1
-$(BD)/nocell/$(BLOCK_TOP).pwr.v: $(BS)/$(BLOCK_TOP).pwr.v
-	@mkdir -p $(@D)
-	sed 's/^\(\s*\)$(firstword $(CELLS)) /\1sky130_fd_sc_hd__dfxtp_1 /' $< > $@
+# planted counts on copies of the routed netlist, either side of the block's
+# gates (tests/cases/block/recount.tcl): the first cedar cell made dfxtp_1,
+# kept one time short of its gate and at it; one flop short and at it
+define BLOCK_RECOUNT
+$(BD)/recount/$(1)/$(BLOCK_TOP).pwr.v: $(BS)/$(BLOCK_TOP).pwr.v tests/cases/block/recount.tcl tests/cases/block/gates.tcl cells/library.tcl
+	@mkdir -p $$(@D)
+	tclsh tests/cases/block/recount.tcl $(1) $$< $$@
+endef
+$(foreach c,nocell cell_under cell_at flops_under flops_at,$(eval $(call BLOCK_RECOUNT,$(c))))
 
 # cedar's Liberty without its constraint arcs (mk/liberty.mk): STA at tt
 $(eval $(call BLOCK_STA,$(BD)/unconstrained/sta_tt_025C_1v80.rpt,tt_025C_1v80,$(foreach c,$(CELLS),$(B)/damage/unconstrained/$(c)__tt_025C_1v80.lib)))
@@ -169,4 +185,4 @@ block-kit: $(BB)/control/drc.rpt $(BB)/control/klayout.rpt
 # run stands for its own point); `make -j sweep` runs the points side by side
 SWEEP_RUNS := $(foreach f,cedar kit,$(foreach u,$(SWEEP_UTILS),$(f)_u$(u)))
 sweep: $(foreach v,$(SWEEP_RUNS),$(BB)/runs/$(v).$(if $(filter $(BLOCK_CI) $(BLOCK_KIT),$(v)),final,route)) flow/block/sweep.tcl
-	tclsh flow/block/sweep.tcl $(BB)/orfs $(BB)/runs $(BS) $(BB)/control $(BB)/sweep.rpt docs/block.md $(SWEEP_RUNS)
+	tclsh flow/block/sweep.tcl $(BB)/orfs $(BB)/runs $(BS) $(BB)/control $(BB)/sweep.rpt $(BB)/block.md $(SWEEP_RUNS)

@@ -10,9 +10,8 @@ TEST_TARGETS += $(B)/damage/deps/deps
 # HOME (flow/homecheck.tcl): one step from nothing in a scratch copy of the
 # tree with HOME a new empty folder, under strace; its twin is ngspice in a
 # folder without a .spiceinit, which looks in HOME. The copy is of the whole
-# tree, so these run every time.
-.PHONY: home-always
-$(B)/checks/home/%/report: flow/homecheck.tcl flow/scratch.tcl home-always
+# tree: made again when any source changes.
+$(B)/checks/home/%/report: flow/homecheck.tcl flow/scratch.tcl $$(SOURCES)
 	tclsh flow/homecheck.tcl $* $(@D)
 TEST_TARGETS += $(B)/checks/home/step/report $(B)/checks/home/bare/report
 

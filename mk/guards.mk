@@ -3,13 +3,12 @@
 # cell each stop make at once with a message naming it, nothing written in
 # build/ or cells/. Each case's twin runs a Makefile without that guard
 # (tests/cases/unguard.tcl), where make goes on, and must fail the check.
-# The copy is of the whole tree, so these run every time.
+# The copy is of the whole tree: made again when any source changes.
 GUARD_CASES := nokit emptyroot nocell
 TEST_TARGETS += $(foreach c,$(GUARD_CASES),$(B)/guards/$(c)/report $(B)/damage/guards/$(c)/report)
 
-.PHONY: guards-always
-$(B)/guards/%/report: flow/guards.tcl guards-always
+$(B)/guards/%/report: flow/guards.tcl $$(SOURCES)
 	tclsh flow/guards.tcl $* $(@D)
 
-$(B)/damage/guards/%/report: flow/guards.tcl tests/cases/unguard.tcl guards-always
+$(B)/damage/guards/%/report: flow/guards.tcl tests/cases/unguard.tcl $$(SOURCES)
 	tclsh flow/guards.tcl $* $(@D) unguard

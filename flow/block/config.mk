@@ -5,7 +5,8 @@
 # Run as: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<abs path to this file>
 #         BLOCK_FLOPS=cedar BLOCK_UTIL=50 <target>
 # (mk/block.mk does). The sky130hd platform's files are used where they lie;
-# cedar joins through ADDITIONAL_LEFS / ADDITIONAL_LIBS / ADDITIONAL_GDS.
+# cedar joins through ADDITIONAL_LEFS / ADDITIONAL_LIBS / ADDITIONAL_GDS (the
+# Liberty and GDS this run built, in build/).
 CEDAR_ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 BLOCK_FLOPS ?= cedar
 BLOCK_UTIL  ?= 50
@@ -22,7 +23,7 @@ export VERILOG_FILES = $(CEDAR_ROOT)/tests/cases/block/datapath.v \
 export SDC_FILE      = $(CEDAR_ROOT)/flow/block/constraint.sdc
 
 export ADDITIONAL_LEFS = $(foreach c,$(CEDAR_CELLS),$(CEDAR_ROOT)/cells/$(c)/$(c).lef)
-export ADDITIONAL_LIBS = $(foreach c,$(CEDAR_CELLS),$(CEDAR_ROOT)/cells/$(c)/$(c)__tt_025C_1v80.lib)
+export ADDITIONAL_LIBS = $(foreach c,$(CEDAR_CELLS),$(CEDAR_ROOT)/build/$(c)/$(c)__tt_025C_1v80.lib)
 export ADDITIONAL_GDS  = $(foreach c,$(CEDAR_CELLS),$(CEDAR_ROOT)/build/$(c)/$(c).gds)
 
 export CORE_UTILIZATION = $(BLOCK_UTIL)
@@ -38,7 +39,7 @@ CEDAR_KIT_DIR      := $(shell tclsh $(CEDAR_ROOT)/tech/kit.tcl)
 export CORNERS      = tt ss
 export TT_LIB_FILES = $(LIB_FILES)
 export SS_LIB_FILES = $(CEDAR_KIT_DIR)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
-                      $(foreach c,$(CEDAR_CELLS),$(CEDAR_ROOT)/cells/$(c)/$(c)__ss_100C_1v60.lib)
+                      $(foreach c,$(CEDAR_CELLS),$(CEDAR_ROOT)/build/$(c)/$(c)__ss_100C_1v60.lib)
 # routed parasitics differ from the global-route estimate the repair sees:
 # over-fix hold a little
 export HOLD_SLACK_MARGIN ?= 0.05

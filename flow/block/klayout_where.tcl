@@ -3,9 +3,9 @@
 # report database is given to the cells (masters) whose placed outline, grown
 # by 0.2 um, holds its centre, and the markers are tallied per rule and master.
 # usage: tclsh flow/block/klayout_where.tcl <report.lyrdb> <block.def> <lef>...
-# Prints "klayout_where: <rule> <master> <count>" lines (a marker near two
-# cells counts for both) and "klayout_where: <rule> cedar <n> of <total>"
-# for the markers that touch a cedar cell.
+# Prints one line per rule, "  <rule>: <count> on <master> (<n>), ..." (a
+# marker near two cells counts for both; "no cell" when it lies near none),
+# indented to follow flow/klayout_drc.tcl's lines in the same report.
 set argv [lassign $argv db def]
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 set size {}
@@ -24,7 +24,7 @@ foreach {- m x y} [regexp -all -inline {\n\s*-\s+\S+\s+(\S+)[^;]*?\+\s+(?:PLACED
     set x [expr {double($x)/$dbu}]; set y [expr {double($y)/$dbu}]
     lappend boxes [list $m [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+$w+0.2}] [expr {$y+$h+0.2}]]
 }
-set tally {}; set total {}; set cedar {}
+set total {}; set on {}
 foreach {- rule vals} [regexp -all -inline {<item>.*?<category>'?([^<']*)'?</category>.*?<values>(.*?)</values>} [slurp $db]] {
     set nums [regexp -all -inline {\-?\d+(?:\.\d+)?} $vals]
     set xs {}; set ys {}
@@ -38,10 +38,9 @@ foreach {- rule vals} [regexp -all -inline {<item>.*?<category>'?([^<']*)'?</cat
         lassign $b m x1 y1 x2 y2
         if {$cx >= $x1 && $cx <= $x2 && $cy >= $y1 && $cy <= $y2 && $m ni $hit} { lappend hit $m }
     }
-    foreach m $hit { dict incr tally "$rule $m" }
-    if {[llength [lsearch -all -inline -glob $hit cedar_*]]} { dict incr cedar $rule }
+    if {![llength $hit]} { set hit {{no cell}} }
+    foreach m $hit { dict set on $rule $m [expr {[dict exists $on $rule $m] ? [dict get $on $rule $m] + 1 : 1}] }
 }
-foreach k [lsort [dict keys $tally]] { puts "klayout_where: $k [dict get $tally $k]" }
 dict for {rule n} $total {
-    puts "klayout_where: $rule cedar [expr {[dict exists $cedar $rule] ? [dict get $cedar $rule] : 0}] of $n"
+    puts "  $rule: $n on [join [lmap m [lsort [dict keys [dict get $on $rule]]] {string cat $m " (" [dict get $on $rule $m] ")"}] {, }]"
 }

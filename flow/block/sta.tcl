@@ -6,8 +6,10 @@
 # Run: sta -no_init -exit flow/block/sta.tcl. Prints, for the checks to read,
 #   sta: <corner> libs <lib> ... (each with the file it came from)
 #   sta: <corner> setup|hold wns <ns> tns <ns> violations <n> endpoints <n>
-#   sta: <corner> cedar <cell> instances <n> setup|hold worst <ns> at <pin> library <time> ns from <lib>
-# then the worst setup and hold paths into a cedar flop in full.
+#   sta: <corner> cedar <cell> instances <n> setup|hold|recovery|removal worst <ns> at <pin> library <time> ns from <lib>
+#   sta: <corner> cedar <cell> instances <n> setup|hold|recovery|removal none   (no such check)
+# (recovery and removal for a cell with an asynchronous pin), then the worst
+# path of each into a cedar flop in full, and "sta: <corner> done" last.
 source [file join [file dirname [info script]] .. .. cells library.tcl]
 set corner $env(BLOCK_CORNER)
 foreach l $env(BLOCK_LIBS) { read_liberty $l }
@@ -40,17 +42,25 @@ foreach cell $env(BLOCK_CELLS) {
     set lc [get_lib_cells */$cell]
     set from [expr {[llength $lc] ? [get_property [get_property [lindex $lc 0] library] filename] : "nowhere"}]
     if {![llength $insts]} { puts "sta: $corner cedar $cell instances 0"; continue }
-    # its data pins (cells/library.tcl), not the asynchronous ones, whose
-    # checks are recovery and removal
-    set ends {}
-    set dpin [dict get [cellinfo $cell] data]
+    # its data pins (cells/library.tcl), whose checks are setup and hold, and
+    # its asynchronous pin, whose checks are recovery and removal
+    set info [cellinfo $cell]
+    set dpin [dict get $info data]
+    lassign [asyncpin $info] apin
+    set ends {}; set aends {}
     foreach p [get_pins -of_objects $insts -filter "direction == input"] {
         if {[dict exists $datapins [get_full_name $p]] && [get_name $p] eq $dpin} { lappend ends $p }
+        if {$apin ne "" && [get_name $p] eq $apin} { lappend aends $p }
     }
-    foreach {kind min_max what} {setup max "library setup time" hold min "library hold time"} {
-        # (no path when the Liberty has no such check: OpenSTA refuses the pins)
-        if {[catch {find_timing_paths -path_delay $min_max -to $ends -group_path_count 1} paths]} { set paths {} }
-        if {![llength $paths]} { puts "sta: $corner cedar $cell instances [llength $insts] $kind none"; continue }
+    set checks [list setup max $ends hold min $ends]
+    if {$apin ne ""} { lappend checks recovery max $aends removal min $aends }
+    foreach {kind min_max to} $checks {
+        # (no path when the Liberty has no such check: OpenSTA refuses the
+        # pins, or finds a path of another role, unconstrained)
+        if {[catch {find_timing_paths -path_delay $min_max -to $to -group_path_count 1} paths]} { set paths {} }
+        if {![llength $paths] || [[lindex $paths 0] check_role] ne $kind} {
+            puts "sta: $corner cedar $cell instances [llength $insts] $kind none"; continue
+        }
         set path [lindex $paths 0]
         set ep [get_full_name [get_property $path endpoint]]
         # (report_checks frees the path ends found before: read them first)
@@ -61,10 +71,11 @@ foreach cell $env(BLOCK_CELLS) {
         report_checks -path_delay $min_max -to $ep -digits 4
         set rep [sta::redirect_string_end]
         set lib none
-        regexp -line "^\\s*(-?\[0-9.\]+)\\s+\[-0-9.\]+\\s+$what" $rep - lib
+        regexp -line "^\\s*(-?\[0-9.\]+)\\s+\[-0-9.\]+\\s+library $kind time" $rep - lib
         puts [format "sta: %s cedar %s instances %d %s worst %.3f at %s library %s ns from %s" \
             $corner $cell [llength $insts] $kind $slack $ep $lib $from]
         append full "\n$rep"
     }
 }
 puts $full
+puts "sta: $corner done"

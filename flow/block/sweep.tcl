@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Collect the utilisation sweep from the OpenROAD-flow-scripts logs and write
-# the report and docs/block.md.
+# the report and its summary, build/block/block.md (not committed: no check reads it).
 # usage: tclsh flow/block/sweep.tcl <work_home> <runs dir> <signoff dir> <control dir> <out.rpt> <out.md> <flops>_u<util>...
 # A run counts as routed when the detailed router's log ends with its count of
 # violations; otherwise it names the stage that stopped and its first error.
@@ -66,7 +66,7 @@ file mkdir [file dirname $rpt]
 set h [open $rpt w]; puts $h [join $out \n]; close $h
 puts [join $out \n]
 
-# ---- docs/block.md
+# ---- build/block/block.md
 proc cellof {res flops util} {
     set v ${flops}_u$util
     if {![dict exists $res $v]} { return "-" }

@@ -15,4 +15,5 @@ foreach group {cell_rise cell_fall} {
     incr n
 }
 file mkdir [file dirname $out]
-set f [open $out w]; puts -nonewline $f $t; close $f
+set f [open $out.tmp w]; puts -nonewline $f $t; close $f
+file rename -force $out.tmp $out

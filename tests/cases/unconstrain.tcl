@@ -25,5 +25,6 @@ while {[regexp -indices -start $at {timing\s*\(\s*\)\s*\{} $t m]} {
 }
 if {!$n} { puts stderr "unconstrain: no constraint arc in $in"; exit 1 }
 file mkdir [file dirname $out]
-set f [open $out w]; puts -nonewline $f $t; close $f
+set f [open $out.tmp w]; puts -nonewline $f $t; close $f
+file rename -force $out.tmp $out
 puts "unconstrain: removed $n constraint arcs, wrote $out"

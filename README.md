@@ -52,8 +52,19 @@ kit's ngspice models trimmed to the standard-cell devices
 (`build/models/sky130.lib`, from `libs.tech/combined`: the same sections and
 parameters, read where they lie, 3x faster to load).
 
-`make test` builds what the checks read, continuing past a failing step so
-that every check reports, then runs `tests/run.tcl` and `tests/checks/*.tcl`:
+`make test` builds what the checks read (`make -k checked`), continuing past a
+failing step so that every check reports, then runs `tests/run.tcl` and
+`tests/checks/*.tcl`. Every check reads what this run built: `tests/run.tcl`
+asks make (`make -n checked`) which targets it would still remake, because
+their step or one before it failed, and a check that reads one of them fails
+("not built by this run"), so a view a failed generator left as committed is
+not "up to date" and a report from an earlier run counts for nothing. Three
+planted cases show it (`flow/redrun.tcl`): in a scratch copy, the Verilog
+generator, the characteriser at ss_100C_1v60 and the extraction with R and C,
+each made to fail, turn the checks that read their outputs red there, while
+the same copy with the scripts intact passes them. `tests/README.md` lists
+every check, what it reads and, for each planted case, the term it must trip
+(made from the checks by `make tests/README.md`; a check keeps it current):
 
 - DRC: Magic `drc(full)` and the kit's KLayout deck (`sky130A_mr.drc`), on the cell
   between two `tapvpwrvgnd_1` and in an abutment array (the cell next to itself,
@@ -79,14 +90,22 @@ that every check reports, then runs `tests/run.tcl` and `tests/checks/*.tcl`:
   is re-run as fresh decks: the pulse just below the minimum must not write,
   the one at it must; the charge just above the one held must flip Q, that
   one must not. One table per cell in its datasheet.
-- negative setup at tt; views equal to the committed ones; Liberty read by
-  OpenSTA without warnings with a timed path through each cell, a setup check
-  using the negative setup, and recovery and removal checks of the
-  asynchronous pins; one clock-to-Q arc per cell re-simulated by another bench
-  between the table's indexes within 10% of the interpolated table; LEF well
-  formed, read by OpenROAD without warnings, its pins on the layout's shapes and
-  labels; two on-grid access points per signal pin (`make pinaccess`, kit cells
-  listed beside); no cell equal to a kit cell of its width.
+- negative setup at tt for each data edge; views equal to the committed ones;
+  the Liberty this run characterised (`build/<cell>/`; the committed `cells/`
+  copies must equal it), read by OpenSTA without warnings at each corner. Each
+  cell is a pair of flops timed as a user's block would be: the hold delay its
+  Liberty asks for (Dmin, the hold requirement less the minimum clock-to-Q at
+  the path's slews) is inserted between them as kit `dlygate4sd1_1` cells, and
+  its asynchronous pin is released by a `dfxtp_1` synchroniser through the
+  removal delay its Liberty asks for; setup, hold, recovery and removal are met
+  per cell and data edge, with the delay asked and inserted stated. The tt
+  setup is negative for every cell and data edge at the comparison bench's
+  transitions and as OpenSTA uses it. One clock-to-Q arc per cell is
+  re-simulated by another bench between the table's indexes within 10% of the
+  interpolated table, the report naming each arc; LEF well formed, read by
+  OpenROAD without warnings, its pins on the layout's shapes and labels; two
+  on-grid access points per signal pin (`make pinaccess`, kit cells listed
+  beside); no cell equal to a kit cell of its width.
 - the block (`make block`): a 204-flop pipelined datapath with every cedar cell,
   placed and routed by OpenROAD-flow-scripts (sky130hd, cedar through
   `ADDITIONAL_LEFS/LIBS/GDS`), routing DRC, Magic and KLayout DRC of the merged
@@ -118,7 +137,12 @@ that every check reports, then runs `tests/run.tcl` and `tests/checks/*.tcl`:
   kit cell saved under a cedar name, and in the block a cedar cell moved onto a
   kit cell, two wires crossed, a cedar cell replaced; the unmet list with a row
   dropped or a met figure added; a Makefile without its kit or cell guard; a
-  release from a list with a row). One line per fault says caught or missed.
+  release from a list with a row). A planted case is caught only when its
+  check fails for the reason it was planted for: each names a term (the DRC
+  rule, the net or property LVS must report, the arc, the pin, the message)
+  that the check's reason must match; a crash, a missing or stale report or
+  another reason fails the run. One line per fault says caught, missed,
+  failed for another reason, or run failure.
 
 One cell or one step: `make drc|lvs|pex|sim|measure|margins|liberty|lef CELL=cedar_pdff_1`.
 
@@ -217,7 +241,7 @@ margin to the 60-minute limit on two cores is about 12 minutes.
 | `char/` | ngspice driver, models, flop benches, characterisation, margins, capture test, datasheet |
 | `views/` | Verilog and Liberty writers |
 | `mk/` | Make fragments: LEF, Liberty, pin access, damage, look-alike check, block, unmet list and release, bad-input guards, HOME |
-| `tests/run.tcl`, `tests/checks/` | the checks; `tests/cases/` the planted faults and the block's RTL |
+| `tests/run.tcl`, `tests/checks/` | the checks; `tests/cases/` the planted faults and the block's RTL; `tests/README.md` the listing of every check |
 
 ## Cells
 
@@ -235,6 +259,7 @@ against its kit reference measured in the same run, and its targets; the ones
 not yet met are rows of `docs/unmet.md`. Every cell is clean in Magic
 `drc(full)` and the kit's KLayout deck between taps and in the abutment array,
 matches its CDL in netgen, captures random data after extraction at tt and ss
-as its Verilog model does, and routes in the block. Where cedar pays beyond the
-list: hold is 0.3-0.9 ns (the pulse is open after the edge; the block needs hold
-buffers, see `docs/block.md`).
+as its Verilog model does, and routes in the block. The block needs hold
+buffers: the pulse is open after the edge, so each cell's Dmin (hold less the
+shortest clock-to-Q) is above zero, a row of `docs/unmet.md` per cell. `make
+sweep` writes the utilisation sweep to `build/block/block.md`.

@@ -65,23 +65,27 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 ## Margins
 
 After extraction. Pulse: the width of P at the latch between its 50% crossings
-(the real generator, the bench's clock; 0: the pulse collapsed). Minimum write
-width: the narrowest ideal pulse that writes both values, by bisection; the
-generator is overridden (its clock held inactive, ideal sources on P and
-PB with the real pulse's edges); a write counts when Q is within 10% of
-the new rail a period later and never left that band. Margin: pulse / minimum
-write width - 1. Fight: the writer's mean current over the keeper's, from the
-writer turning on to X crossing 50% ("helps": the keeper, fed from the
-pulse nets, carries the write's way). Noise: the largest charge a
-50 ps current pulse into X holds with the latch closed, the lesser
-of Q=0 and Q=1 (Q never crosses 50%).
+(the real generator, the bench's clock), the narrower of the writes of Q=1 and
+Q=0. A pulse counts only when P peaks within 10% of VDD, PB falls within
+10% of ground and the generator ends it by 0.75 of the clock's active
+phase after the edge; else it failed (collapsed, a runt, or not ended: the clock
+ended it), width 0, margin -100%. Minimum write width: the narrowest ideal pulse
+that writes both values, by bisection; the generator is overridden (its clock
+held inactive, ideal sources on P and PB with the real pulse's height,
+trough and edges); a write counts when Q is within 10% of the new rail a period
+later and never left that band. Margin: pulse / minimum write width - 1. Fight:
+the writer's mean current over the keeper's, from the writer turning on to X
+crossing 50% ("helps": the keeper, fed from the pulse nets, carries the write's
+way). Noise: the largest charge a 50 ps current pulse into X holds with the
+latch closed, the lesser of Q=0 and Q=1 (Q never crosses 50%). Each figure is
+checked by char/verify_margins.tcl with decks and criteria of its own.
 
-| corner | pulse (ps) | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
-|---|---:|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 380 | 180 | +112% | helps | 1.83 | 8.00 |
-| ss_100C_1v60 | 599 | 303 | +97% | helps | 1.98 | 7.00 |
-| ff_n40C_1v95 | 332 | 125 | +165% | helps | 1.93 | 8.92 |
-| ss_n40C_1v60 | 1814 | 831 | +118% | helps | 1.28 | 6.91 |
+| corner | pulse (ps) | pulse, Q=1 / Q=0 | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
+|---|---:|---|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 380 | counts / counts | 231 | +64% | helps | 1.83 | 8.00 |
+| ss_100C_1v60 | 599 | counts / counts | 402 | +49% | helps | 1.98 | 7.00 |
+| ff_n40C_1v95 | 332 | counts / counts | 145 | +128% | helps | 1.93 | 8.92 |
+| ss_n40C_1v60 | 0 | not ended / not ended | 530 | -100% | helps | 1.28 | 6.91 |
 
 ## Targets
 
@@ -90,7 +94,10 @@ of Q=0 and Q=1 (Q never crosses 50%).
 - area: 1.06 x (21.27 against 20.02 um2) (goal <= 1.00 x dfxtp_1's): **missed** (docs/unmet.md)
 - energy per cycle, D idle, at tt_025C_1v80: 3.53 x (125.0 against 35.5 fJ) (goal <= 1.00 x dfxtp_1's): **missed** (docs/unmet.md)
 - setup at tt_025C_1v80: -131 ps (goal < 0 ps): met
+- Dmin (hold less the shortest clock-to-Q) at tt_025C_1v80: 151 ps (dfxtp_1: -350 ps) (goal <= 0 ps (a flop feeds another with no delay between, as dfxtp_1 does)): **missed** (docs/unmet.md)
 - largest load on the output: 50 fF (max_capacitance, captures held at every corner) (goal >= 162 fF (dfxtp_1's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
-- write margin at ss_100C_1v60: +97% (pulse 599 ps, minimum write width 303 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
-- write margin at ss_n40C_1v60: +118% (pulse 1814 ps, minimum write width 831 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
+- write margin at tt_025C_1v80: +64% (pulse 380 ps, minimum write width 231 ps) (goal >= +0% (pulse width / minimum write width - 1)): met
+- write margin at ff_n40C_1v95: +128% (pulse 332 ps, minimum write width 145 ps) (goal >= +0% (pulse width / minimum write width - 1)): met
+- write margin at ss_100C_1v60: +49% (pulse 599 ps, minimum write width 402 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
+- write margin at ss_n40C_1v60: -100% (pulse 0 ps: q1 not ended, q0 not ended, minimum write width 530 ps) (goal >= +30% (pulse width / minimum write width - 1)): **missed** (docs/unmet.md)
 - capture at ss_n40C_1v60: not captured (Q differs from the Verilog model) (goal 40 random bits captured after extraction): **missed** (docs/unmet.md)

@@ -65,23 +65,27 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 ## Margins
 
 After extraction. Pulse: the width of P at the latch between its 50% crossings
-(the real generator, the bench's clock; 0: the pulse collapsed). Minimum write
-width: the narrowest ideal pulse that writes both values, by bisection; the
-generator is overridden (its clock held inactive, ideal sources on P and
-PB with the real pulse's edges); a write counts when Q is within 10% of
-the new rail a period later and never left that band. Margin: pulse / minimum
-write width - 1. Fight: the writer's mean current over the keeper's, from the
-writer turning on to X crossing 50% ("helps": the keeper, fed from the
-pulse nets, carries the write's way). Noise: the largest charge a
-50 ps current pulse into X holds with the latch closed, the lesser
-of Q=0 and Q=1 (Q never crosses 50%).
+(the real generator, the bench's clock), the narrower of the writes of Q=1 and
+Q=0. A pulse counts only when P peaks within 10% of VDD, PB falls within
+10% of ground and the generator ends it by 0.75 of the clock's active
+phase after the edge; else it failed (collapsed, a runt, or not ended: the clock
+ended it), width 0, margin -100%. Minimum write width: the narrowest ideal pulse
+that writes both values, by bisection; the generator is overridden (its clock
+held inactive, ideal sources on P and PB with the real pulse's height,
+trough and edges); a write counts when Q is within 10% of the new rail a period
+later and never left that band. Margin: pulse / minimum write width - 1. Fight:
+the writer's mean current over the keeper's, from the writer turning on to X
+crossing 50% ("helps": the keeper, fed from the pulse nets, carries the write's
+way). Noise: the largest charge a 50 ps current pulse into X holds with the
+latch closed, the lesser of Q=0 and Q=1 (Q never crosses 50%). Each figure is
+checked by char/verify_margins.tcl with decks and criteria of its own.
 
-| corner | pulse (ps) | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
-|---|---:|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 413 | 273 | +51% | helps | 1.81 | 16.77 |
-| ss_100C_1v60 | 650 | 459 | +42% | helps | 2.01 | 14.67 |
-| ff_n40C_1v95 | 351 | 184 | +91% | helps | 1.74 | 18.71 |
-| ss_n40C_1v60 | 1763 | 923 | +91% | helps | 1.25 | 15.40 |
+| corner | pulse (ps) | pulse, Q=1 / Q=0 | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
+|---|---:|---|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 413 | counts / counts | 348 | +19% | helps | 1.81 | 16.77 |
+| ss_100C_1v60 | 650 | counts / counts | 572 | +14% | helps | 2.01 | 14.67 |
+| ff_n40C_1v95 | 351 | counts / counts | 228 | +54% | helps | 1.74 | 18.71 |
+| ss_n40C_1v60 | 0 | not ended / not ended | 702 | -100% | helps | 1.25 | 15.40 |
 
 ## Targets
 
@@ -90,7 +94,10 @@ of Q=0 and Q=1 (Q never crosses 50%).
 - area: 1.05 x (25.02 against 23.77 um2) (goal <= 1.00 x dfxtp_4's): **missed** (docs/unmet.md)
 - energy per cycle, D idle, at tt_025C_1v80: 3.76 x (127.4 against 33.9 fJ) (goal <= 1.00 x dfxtp_4's): **missed** (docs/unmet.md)
 - setup at tt_025C_1v80: -127 ps (goal < 0 ps): met
+- Dmin (hold less the shortest clock-to-Q) at tt_025C_1v80: 136 ps (dfxtp_4: -372 ps) (goal <= 0 ps (a flop feeds another with no delay between, as dfxtp_4 does)): **missed** (docs/unmet.md)
 - largest load on the output: 260 fF (max_capacitance, captures held at every corner) (goal >= 547 fF (dfxtp_4's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
-- write margin at ss_100C_1v60: +42% (pulse 650 ps, minimum write width 459 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
-- write margin at ss_n40C_1v60: +91% (pulse 1763 ps, minimum write width 923 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
+- write margin at tt_025C_1v80: +19% (pulse 413 ps, minimum write width 348 ps) (goal >= +0% (pulse width / minimum write width - 1)): met
+- write margin at ff_n40C_1v95: +54% (pulse 351 ps, minimum write width 228 ps) (goal >= +0% (pulse width / minimum write width - 1)): met
+- write margin at ss_100C_1v60: +14% (pulse 650 ps, minimum write width 572 ps) (goal >= +30% (pulse width / minimum write width - 1)): **missed** (docs/unmet.md)
+- write margin at ss_n40C_1v60: -100% (pulse 0 ps: q1 not ended, q0 not ended, minimum write width 702 ps) (goal >= +30% (pulse width / minimum write width - 1)): **missed** (docs/unmet.md)
 - capture at ss_n40C_1v60: not captured (Q differs from the Verilog model) (goal 40 random bits captured after extraction): **missed** (docs/unmet.md)

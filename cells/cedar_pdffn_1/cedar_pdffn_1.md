@@ -66,23 +66,27 @@ dfrtn_1's RESET_B is held inactive (high) throughout.
 ## Margins
 
 After extraction. Pulse: the width of P at the latch between its 50% crossings
-(the real generator, the bench's clock; 0: the pulse collapsed). Minimum write
-width: the narrowest ideal pulse that writes both values, by bisection; the
-generator is overridden (its clock held inactive, ideal sources on P and
-PB with the real pulse's edges); a write counts when Q is within 10% of
-the new rail a period later and never left that band. Margin: pulse / minimum
-write width - 1. Fight: the writer's mean current over the keeper's, from the
-writer turning on to X crossing 50% ("helps": the keeper, fed from the
-pulse nets, carries the write's way). Noise: the largest charge a
-50 ps current pulse into X holds with the latch closed, the lesser
-of Q=0 and Q=1 (Q never crosses 50%).
+(the real generator, the bench's clock), the narrower of the writes of Q=1 and
+Q=0. A pulse counts only when P peaks within 10% of VDD, PB falls within
+10% of ground and the generator ends it by 0.75 of the clock's active
+phase after the edge; else it failed (collapsed, a runt, or not ended: the clock
+ended it), width 0, margin -100%. Minimum write width: the narrowest ideal pulse
+that writes both values, by bisection; the generator is overridden (its clock
+held inactive, ideal sources on P and PB with the real pulse's height,
+trough and edges); a write counts when Q is within 10% of the new rail a period
+later and never left that band. Margin: pulse / minimum write width - 1. Fight:
+the writer's mean current over the keeper's, from the writer turning on to X
+crossing 50% ("helps": the keeper, fed from the pulse nets, carries the write's
+way). Noise: the largest charge a 50 ps current pulse into X holds with the
+latch closed, the lesser of Q=0 and Q=1 (Q never crosses 50%). Each figure is
+checked by char/verify_margins.tcl with decks and criteria of its own.
 
-| corner | pulse (ps) | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
-|---|---:|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 374 | 206 | +81% | helps | 2.17 | 8.10 |
-| ss_100C_1v60 | 676 | 403 | +68% | helps | 2.67 | 7.08 |
-| ff_n40C_1v95 | 200 | 130 | +54% | helps | 2.56 | 9.03 |
-| ss_n40C_1v60 | 669 | 511 | +31% | helps | 1.77 | 7.00 |
+| corner | pulse (ps) | pulse, Q=1 / Q=0 | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
+|---|---:|---|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 0 | counts / runt | 161 | -100% | helps | 2.17 | 8.10 |
+| ss_100C_1v60 | 676 | counts / counts | 302 | +124% | helps | 2.67 | 7.08 |
+| ff_n40C_1v95 | 0 | counts / runt | 100 | -100% | helps | 2.56 | 9.03 |
+| ss_n40C_1v60 | 0 | counts / runt | 345 | -100% | helps | 1.77 | 7.00 |
 
 ## Targets
 
@@ -91,7 +95,10 @@ of Q=0 and Q=1 (Q never crosses 50%).
 - area: 0.80 x (20.02 against 25.02 um2) (goal <= 1.00 x dfrtn_1's): met
 - energy per cycle, D idle, at tt_025C_1v80: 2.46 x (89.8 against 36.6 fJ) (goal <= 1.00 x dfrtn_1's): **missed** (docs/unmet.md)
 - setup at tt_025C_1v80: -192 ps (goal < 0 ps): met
+- Dmin (hold less the shortest clock-to-Q) at tt_025C_1v80: 57 ps (dfrtn_1: -285 ps) (goal <= 0 ps (a flop feeds another with no delay between, as dfrtn_1 does)): **missed** (docs/unmet.md)
 - largest load on the output: 50 fF (max_capacitance, captures held at every corner) (goal >= 175 fF (dfrtn_1's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
-- write margin at ss_100C_1v60: +68% (pulse 676 ps, minimum write width 403 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
-- write margin at ss_n40C_1v60: +31% (pulse 669 ps, minimum write width 511 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
+- write margin at tt_025C_1v80: -100% (pulse 0 ps: q0 runt, minimum write width 161 ps) (goal >= +0% (pulse width / minimum write width - 1)): **missed** (docs/unmet.md)
+- write margin at ff_n40C_1v95: -100% (pulse 0 ps: q0 runt, minimum write width 100 ps) (goal >= +0% (pulse width / minimum write width - 1)): **missed** (docs/unmet.md)
+- write margin at ss_100C_1v60: +124% (pulse 676 ps, minimum write width 302 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
+- write margin at ss_n40C_1v60: -100% (pulse 0 ps: q0 runt, minimum write width 345 ps) (goal >= +30% (pulse width / minimum write width - 1)): **missed** (docs/unmet.md)
 - capture at ss_n40C_1v60: captured (goal 40 random bits captured after extraction): met

@@ -75,23 +75,27 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 ## Margins
 
 After extraction. Pulse: the width of P at the latch between its 50% crossings
-(the real generator, the bench's clock; 0: the pulse collapsed). Minimum write
-width: the narrowest ideal pulse that writes both values, by bisection; the
-generator is overridden (its clock held inactive, ideal sources on P and
-PB with the real pulse's edges); a write counts when Q is within 10% of
-the new rail a period later and never left that band. Margin: pulse / minimum
-write width - 1. Fight: the writer's mean current over the keeper's, from the
-writer turning on to X crossing 50% ("helps": the keeper, fed from the
-pulse nets, carries the write's way). Noise: the largest charge a
-50 ps current pulse into X holds with the latch closed, the lesser
-of Q=0 and Q=1 (Q never crosses 50%).
+(the real generator, the bench's clock), the narrower of the writes of Q=1 and
+Q=0. A pulse counts only when P peaks within 10% of VDD, PB falls within
+10% of ground and the generator ends it by 0.75 of the clock's active
+phase after the edge; else it failed (collapsed, a runt, or not ended: the clock
+ended it), width 0, margin -100%. Minimum write width: the narrowest ideal pulse
+that writes both values, by bisection; the generator is overridden (its clock
+held inactive, ideal sources on P and PB with the real pulse's height,
+trough and edges); a write counts when Q is within 10% of the new rail a period
+later and never left that band. Margin: pulse / minimum write width - 1. Fight:
+the writer's mean current over the keeper's, from the writer turning on to X
+crossing 50% ("helps": the keeper, fed from the pulse nets, carries the write's
+way). Noise: the largest charge a 50 ps current pulse into X holds with the
+latch closed, the lesser of Q=0 and Q=1 (Q never crosses 50%). Each figure is
+checked by char/verify_margins.tcl with decks and criteria of its own.
 
-| corner | pulse (ps) | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
-|---|---:|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 397 | 212 | +87% | helps | 1.53 | 12.38 |
-| ss_100C_1v60 | 623 | 358 | +74% | helps | 1.63 | 10.83 |
-| ff_n40C_1v95 | 328 | 144 | +128% | helps | 1.59 | 13.16 |
-| ss_n40C_1v60 | 1732 | 881 | +97% | helps | 1.07 | 10.83 |
+| corner | pulse (ps) | pulse, Q=1 / Q=0 | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
+|---|---:|---|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 397 | counts / counts | 272 | +46% | helps | 1.53 | 12.38 |
+| ss_100C_1v60 | 623 | counts / counts | 470 | +32% | helps | 1.63 | 10.83 |
+| ff_n40C_1v95 | 328 | counts / counts | 166 | +98% | helps | 1.59 | 13.16 |
+| ss_n40C_1v60 | 0 | not ended / not ended | 519 | -100% | helps | 1.07 | 10.83 |
 
 ## Targets
 
@@ -100,7 +104,10 @@ of Q=0 and Q=1 (Q never crosses 50%).
 - area: 1.00 x (25.02 against 25.02 um2) (goal <= 1.00 x dfrtp_1's): met
 - energy per cycle, D idle, at tt_025C_1v80: 3.60 x (131.9 against 36.6 fJ) (goal <= 1.00 x dfrtp_1's): **missed** (docs/unmet.md)
 - setup at tt_025C_1v80: -167 ps (goal < 0 ps): met
+- Dmin (hold less the shortest clock-to-Q) at tt_025C_1v80: 159 ps (dfrtp_1: -399 ps) (goal <= 0 ps (a flop feeds another with no delay between, as dfrtp_1 does)): **missed** (docs/unmet.md)
 - largest load on the output: 50 fF (max_capacitance, captures held at every corner) (goal >= 175 fF (dfrtp_1's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
-- write margin at ss_100C_1v60: +74% (pulse 623 ps, minimum write width 358 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
-- write margin at ss_n40C_1v60: +97% (pulse 1732 ps, minimum write width 881 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
+- write margin at tt_025C_1v80: +46% (pulse 397 ps, minimum write width 272 ps) (goal >= +0% (pulse width / minimum write width - 1)): met
+- write margin at ff_n40C_1v95: +98% (pulse 328 ps, minimum write width 166 ps) (goal >= +0% (pulse width / minimum write width - 1)): met
+- write margin at ss_100C_1v60: +32% (pulse 623 ps, minimum write width 470 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
+- write margin at ss_n40C_1v60: -100% (pulse 0 ps: q1 not ended, q0 not ended, minimum write width 519 ps) (goal >= +30% (pulse width / minimum write width - 1)): **missed** (docs/unmet.md)
 - capture at ss_n40C_1v60: not captured (Q differs from the Verilog model) (goal 40 random bits captured after extraction): **missed** (docs/unmet.md)

@@ -75,23 +75,27 @@ models (libs.tech/combined), same bench: input transition 60 ps (10-90%), load
 ## Margins
 
 After extraction. Pulse: the width of P at the latch between its 50% crossings
-(the real generator, the bench's clock; 0: the pulse collapsed). Minimum write
-width: the narrowest ideal pulse that writes both values, by bisection; the
-generator is overridden (its clock held inactive, ideal sources on P and
-PB with the real pulse's edges); a write counts when Q is within 10% of
-the new rail a period later and never left that band. Margin: pulse / minimum
-write width - 1. Fight: the writer's mean current over the keeper's, from the
-writer turning on to X crossing 50% ("helps": the keeper, fed from the
-pulse nets, carries the write's way). Noise: the largest charge a
-50 ps current pulse into X holds with the latch closed, the lesser
-of Q=0 and Q=1 (Q never crosses 50%).
+(the real generator, the bench's clock), the narrower of the writes of Q=1 and
+Q=0. A pulse counts only when P peaks within 10% of VDD, PB falls within
+10% of ground and the generator ends it by 0.75 of the clock's active
+phase after the edge; else it failed (collapsed, a runt, or not ended: the clock
+ended it), width 0, margin -100%. Minimum write width: the narrowest ideal pulse
+that writes both values, by bisection; the generator is overridden (its clock
+held inactive, ideal sources on P and PB with the real pulse's height,
+trough and edges); a write counts when Q is within 10% of the new rail a period
+later and never left that band. Margin: pulse / minimum write width - 1. Fight:
+the writer's mean current over the keeper's, from the writer turning on to X
+crossing 50% ("helps": the keeper, fed from the pulse nets, carries the write's
+way). Noise: the largest charge a 50 ps current pulse into X holds with the
+latch closed, the lesser of Q=0 and Q=1 (Q never crosses 50%). Each figure is
+checked by char/verify_margins.tcl with decks and criteria of its own.
 
-| corner | pulse (ps) | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
-|---|---:|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 401 | 208 | +93% | helps | 1.31 | 11.51 |
-| ss_100C_1v60 | 640 | 381 | +68% | helps | 1.45 | 10.20 |
-| ff_n40C_1v95 | 336 | 134 | +150% | helps | 1.32 | 12.69 |
-| ss_n40C_1v60 | 1784 | 847 | +111% | helps | 0.95 | 10.07 |
+| corner | pulse (ps) | pulse, Q=1 / Q=0 | minimum write width (ps) | margin | fight, writing Q=1 | fight, writing Q=0 | noise charge held (fC) |
+|---|---:|---|---:|---:|---:|---:|---:|
+| tt_025C_1v80 | 401 | counts / counts | 267 | +50% | helps | 1.31 | 11.51 |
+| ss_100C_1v60 | 640 | counts / counts | 488 | +31% | helps | 1.45 | 10.20 |
+| ff_n40C_1v95 | 336 | counts / counts | 159 | +111% | helps | 1.32 | 12.69 |
+| ss_n40C_1v60 | 0 | not ended / not ended | 588 | -100% | helps | 0.95 | 10.07 |
 
 ## Targets
 
@@ -100,7 +104,10 @@ of Q=0 and Q=1 (Q never crosses 50%).
 - area: 1.00 x (26.28 against 26.28 um2) (goal <= 1.00 x dfstp_1's): met
 - energy per cycle, D idle, at tt_025C_1v80: 3.48 x (125.8 against 36.1 fJ) (goal <= 1.00 x dfstp_1's): **missed** (docs/unmet.md)
 - setup at tt_025C_1v80: -143 ps (goal < 0 ps): met
+- Dmin (hold less the shortest clock-to-Q) at tt_025C_1v80: 98 ps (dfstp_1: -391 ps) (goal <= 0 ps (a flop feeds another with no delay between, as dfstp_1 does)): **missed** (docs/unmet.md)
 - largest load on the output: 50 fF (max_capacitance, captures held at every corner) (goal >= 168 fF (dfstp_1's max_capacitance, kit Liberty tt_025C_1v80)): **missed** (docs/unmet.md)
-- write margin at ss_100C_1v60: +68% (pulse 640 ps, minimum write width 381 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
-- write margin at ss_n40C_1v60: +111% (pulse 1784 ps, minimum write width 847 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
+- write margin at tt_025C_1v80: +50% (pulse 401 ps, minimum write width 267 ps) (goal >= +0% (pulse width / minimum write width - 1)): met
+- write margin at ff_n40C_1v95: +111% (pulse 336 ps, minimum write width 159 ps) (goal >= +0% (pulse width / minimum write width - 1)): met
+- write margin at ss_100C_1v60: +31% (pulse 640 ps, minimum write width 488 ps) (goal >= +30% (pulse width / minimum write width - 1)): met
+- write margin at ss_n40C_1v60: -100% (pulse 0 ps: q1 not ended, q0 not ended, minimum write width 588 ps) (goal >= +30% (pulse width / minimum write width - 1)): **missed** (docs/unmet.md)
 - capture at ss_n40C_1v60: not captured (Q differs from the Verilog model) (goal 40 random bits captured after extraction): **missed** (docs/unmet.md)
