@@ -79,17 +79,25 @@ every check, what it reads and, for each planted case, the term it must trip
   asserted and released in both clock phases, once during a pulse.
 - margins (`make margins`, `char/margins.tcl`), after extraction, for every
   cell `cells/library.tcl` gives a pulse, at the three corners and
-  ss_n40C_1v60: the pulse's width at the latch (50% crossings of P); the
-  latch's minimum write width, by bisection on an ideal pulse (the generator
-  overridden: its clock held inactive, ideal sources on P and PB with the real
-  pulse's edges; a write counts when Q is within 10% of the new rail a period
-  later and never left that band); the margin (goal: 30% at both ss corners,
-  in `char/goals.tcl`); the writer's mean current over the keeper's at the
-  start of each write; the largest charge a 50 ps current pulse into the kept
-  node X holds with the latch closed (bisection). Each search's final bracket
-  is re-run as fresh decks: the pulse just below the minimum must not write,
-  the one at it must; the charge just above the one held must flip Q, that
-  one must not. One table per cell in its datasheet.
+  ss_n40C_1v60: the pulse's width at the latch (50% crossings of P). A pulse
+  counts only when P peaks within 10% of VDD, PB falls within 10% of ground
+  and the generator ends it by 3/4 of the clock's active phase after the edge;
+  else it failed (collapsed, a runt, or not ended: the clock ended it), width
+  0, margin -100%. The latch's minimum write width, by bisection on an ideal
+  pulse (the generator overridden: its clock held inactive, ideal sources on P
+  and PB with the real pulse's height, trough and edges; a write counts when Q
+  is within 10% of the new rail a period later and never left that band); the
+  margin (goals: 30% at both ss corners, above 0 at tt and ff, in
+  `char/goals.tcl`); the writer's mean current over the keeper's at the start
+  of each write; the largest charge a 50 ps current pulse into the kept node X
+  holds with the latch closed (bisection). `char/verify_margins.tcl` checks
+  every figure with decks and criteria of its own: the recorded write trial
+  one bisection step below each bracket (must not write) and above it (must),
+  by the stated criterion, a looser one (Q past 50%) and a stricter one (Q
+  within 5% of the rail), all reported (right at the bracket the latch is
+  metastable a period later); the noise at every corner (the largest charge
+  tried, where it held); the pulses' widths, ends, peaks, troughs and verdicts
+  and the fights re-measured. One table per cell in its datasheet.
 - negative setup at tt for each data edge; views equal to the committed ones;
   the Liberty this run characterised (`build/<cell>/`; the committed `cells/`
   copies must equal it), read by OpenSTA without warnings at each corner. Each
@@ -128,16 +136,23 @@ every check, what it reads and, for each planted case, the term it must trip
 - the damage suite: each check also runs on a damaged copy in `build/damage/`
   and must fail there (a li1 spacing cut by 0.01 um, a node's only contact
   removed, an inner node cut, cedar_pdff_1 with P1 lengthened to 1 um so that
-  the pulse collapses (drawn and described alike, so its LVS matches: its
-  margin and its capture must fail), the margins' search brackets moved past
-  their limits, D and CLK swapped in the CDL and in the netlist,
-  the kit flop's positive setup, a Liberty with its delays halved, a Liberty
-  without its constraint arcs, a Verilog model cut short, a LEF coordinate
-  changed, a LEF pin moved off its shape, a LEF pin shrunk, an unknown site, a
-  kit cell saved under a cedar name, and in the block a cedar cell moved onto a
-  kit cell, two wires crossed, a cedar cell replaced; the unmet list with a row
-  dropped or a met figure added; a Makefile without its kit or cell guard; a
-  release from a list with a row). A planted case is caught only when its
+  the pulse collapses (drawn and described alike, so its LVS matches its own
+  CDL, while against the cell's CDL LVS names P1's L; its pulses collapse, its
+  margin and its capture fail), a margins result misreporting every figure
+  (brackets moved past their limits, widths, ends, peaks, troughs, verdicts,
+  fights), the pulse judgement just past each of its limits, D and CLK swapped
+  in the CDL and in the netlist, the kit flop's positive setup, a Liberty with
+  its delays halved or one table 0.1 point past 10%, a Liberty without its
+  constraint arcs, one cell's setup table set for -1 ps of slack (that cell
+  alone violated) and its setup at +1 ps and 0, a Verilog model cut short, a
+  LEF coordinate changed, a LEF pin moved off its shape, one cell's pin
+  shrunk to no or one access point, an unknown site, a kit cell saved under a
+  cedar name, goals::figures with min and max swapped, each goal one ulp past
+  its limit, and in the block a cedar cell moved onto a kit cell, two wires
+  crossed, a cedar cell replaced or kept one time short, one flop short; the
+  unmet list with a row dropped or a met figure added; a Makefile without its
+  kit or cell guard; a release from a list with a row, a package missing a
+  view). Each limit's case just inside passes beside it. A planted case is caught only when its
   check fails for the reason it was planted for: each names a term (the DRC
   rule, the net or property LVS must report, the arc, the pin, the message)
   that the check's reason must match; a crash, a missing or stale report or
