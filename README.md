@@ -201,42 +201,39 @@ source altered per trial).
 
 ## Time
 
-Measured on this project's machine (x86-64, 8 cores) on clean clones of main,
-each restricted to two cores with `HOME` an empty folder: `env HOME=<empty>
-CI=true taskset -c 0,1 bash .ci/run` took 2887 s (48.1 min) alone, `418
-passed, 0 failed`, with `HOME` still empty after (2888 s with the stage run
-below on two other cores at the same time); `taskset -c 2,3 tests/stages.sh`
-(each stage after the other, each running its own steps on both cores; `make
-test` alone overlaps them):
+Measured on this project's machine (x86-64, 8 cores) on 2026-12-17, on clean
+clones, each restricted to two cores with `HOME` an empty folder (`env
+HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`), one run at a time: this
+main took 4353 s (72.5 min), `503 passed, 0 failed`, `HOME` still empty and
+the work tree clean after; the same on six cores (`taskset -c 2-7`) 1528 s
+(25.5 min). The main before issue 30 (e171188), on the same machine the same
+day, took 4246 s (70.8 min), `418 passed, 0 failed`, where it had measured
+2887 s (48.1 min) on an earlier day: the machine ran about 1.5 times slower
+(a characterisation of `cedar_pdff_1` at tt alone on one core took 162 CPU
+seconds; issue 17 records 73-76 on an earlier day). **Both are over the
+60-minute limit on two cores**: the
+characterisation is about half the CPU time (issue 17 is to make it several
+times cheaper); the checks of issue 30 (the independent margins verifier, the
+planted STA and re-simulation cases, the three made-to-fail runs) add 107 s.
 
-| stage | what | seconds |
-|---|---|---:|
-| layout | Magic drawing of 6 cells, kit cells read from the kit GDS | 2 |
-| drc | Magic and KLayout DRC, cell between taps and abutment array | 53 |
-| lvs | extraction and netgen | 2 |
-| pex | extraction with R and C | 2 |
-| sim | capture tests at tt and ss, at max_capacitance at three corners, at the probed ss_n40C_1v60 | 76 |
-| measure | characterisation (18 cell-corners) and kit reference benches | 1543 |
-| margins | pulse width, write width, fight and noise (24 cell-corners), and their verification | 459 |
-| liberty, lef, pinaccess | writers, OpenSTA and OpenROAD reads, pin access | 4 |
-| damage | planted faults | 107 |
-| rest of `make test` | datasheets, unmet list, block (ORFS, merged GDS DRC/LVS/STA), re-simulation, look-alike XOR, bad-input guards, HOME, release, checks | 623 |
-| total | `418 passed, 0 failed` | 2871 (47.9 min) |
-
-Characterisation time per cell and corner in that run (two characterisations
-sharing the two cores, each at about half speed), seconds:
+Characterisation time per cell and corner in the 2-core run (two
+characterisations and other benches sharing the two cores), seconds:
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---:|---:|---:|
-| cedar_pdff_1 | 108 | 107 | 111 |
-| cedar_pdff_2 | 146 | 130 | 131 |
-| cedar_pdff_4 | 163 | 169 | 164 |
-| cedar_pdffn_1 | 104 | 114 | 108 |
-| cedar_pdffr_1 | 205 | 233 | 203 |
-| cedar_pdffs_1 | 274 | 258 | 216 |
+| cedar_pdff_1 | 203 | 170 | 148 |
+| cedar_pdff_2 | 178 | 257 | 235 |
+| cedar_pdff_4 | 278 | 293 | 253 |
+| cedar_pdffn_1 | 174 | 177 | 158 |
+| cedar_pdffr_1 | 320 | 334 | 307 |
+| cedar_pdffs_1 | 327 | 376 | 314 |
 
-The characterisation is about half the CI time, the margins a sixth; the
-margin to the 60-minute limit on two cores is about 12 minutes.
+Stage by stage (`taskset -c 2,3 tests/stages.sh`, each stage after the other,
+each running its own steps on both cores), measured on e171188 on the earlier
+day: layout 2 s, drc 53, lvs 2, pex 2, sim 76, measure (characterisation and
+kit reference benches) 1543, margins 459, liberty, lef and pin access 4,
+damage 107, the rest of `make test` (datasheets, unmet list, block, checks)
+623; total 2871 s.
 
 ## Layout of the repository
 
